@@ -1,0 +1,62 @@
+========================
+samsync design notes
+========================
+
+1 Failures met during design
+============================
+
+Each entry gives what failed, its cause and the fix. All were found in schematic simulation.
+
+1.1 Demodulator off at mid-rail when cold
+-----------------------------------------
+The first transmission gates used regular-threshold devices (6/0.15 and 12/0.15). At slow_cold the
+on-resistance at mid-rail reached 25.9 kohm, because both devices sit near threshold at 0.81 V
+with body effect. The gates now use LVT devices (8/0.35 and 16/0.35), and the worst on-resistance
+is 1.29 kohm at slow_cold (demod bench).
+
+1.2 Op-amp output stage with tied gates
+---------------------------------------
+A cascoded inverter with both gates tied to the first-stage output draws a quiescent current set
+only by its trip point. It ranged from 1 uA at slow_cold to 147 uA at fast_hot, and the charge
+amplifier's phase margin fell to 12 degrees at slow_cold. The two gates were split and a floating
+class-AB pair with replica stacks now sets the output current at 20 times a 2.5 uA replica.
+
+1.3 Replica headroom at 1.62 V and -40 C
+----------------------------------------
+Two LVT PMOS diodes in series left the replica stack no headroom at slow_cold, and the output
+current collapsed. Wider floating devices and a 2.5 uA replica current restored it. The stack is
+still short of headroom at slow_cold (bias node at 0.11 V), although the phase margin holds.
+
+1.4 Floating ground inside the calibration pair
+-----------------------------------------------
+Wire-load capacitors in sam_calcap were returned to vss, which is not a port of that cell, so vss
+became a floating internal node. The matrix went singular and the stability bench's operating
+point latched the charge amplifier at a rail. Those capacitors were removed and the routing load
+is counted in the blocks that drive cp and cn.
+
+1.5 Integrator compensation zero below crossover
+------------------------------------------------
+With rc = 6 kohm and cc = 4.2 pF the Rc-Cc zero sat at 6 MHz, below the crossover, and the
+integrator showed 43 degrees. rc = 1.2 kohm moves the zero above the crossover (83 degrees worst).
+
+1.6 Open-loop operating point of the integrating state
+------------------------------------------------------
+With both Rint open there is no DC feedback, so the op-amp railed in the operating point and
+showed a false crossing at 0.8 MHz. The stability bench places a DC-only inductor across Cint for
+that state; it sets the operating point and is open at the frequencies of interest.
+
+1.7 Double-counted clock edges at the logic
+-------------------------------------------
+The adc_bridge gave an unknown output between its two thresholds, and the logic counted 0 to X
+and X to 1 as two rising edges, so the sequence ran at twice the rate with 3 ns reset pulses.
+The bridge now has a single threshold at vdd/2.
+
+1.8 Non-overlap gap of the excitation phases
+--------------------------------------------
+The delay inverters (L 0.5 um) also drove every phase tap, and the gap between phi and phib was
+0.04 ns. Longer delay inverters (L 1.5 um) and a separate tap buffer give 2.1 ns at tt.
+
+1.9 Figures computed after the control section
+----------------------------------------------
+.meas lines with param= were evaluated again after the control section and failed, so the
+figures read as missing. Figures are computed with let and echo inside the control section.
