@@ -72,7 +72,7 @@ repeat 9
     set low = $middle
   end
 end
-let trip = (($low + $high) / 2 + $follower_offset) * 1e3
+let trip = ($low + $high) / 2 * 1e3
 echo "trip_offset_mv = $&trip"
 
 * Decision time

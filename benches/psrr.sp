@@ -8,10 +8,9 @@
 * ------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------
-* Only vdd carries the ripple. The sensor and cal-pair drive levels, the
-* VCM_CA reference and the bias reference are quiet bench sources, because a
-* driver output at VDD is the ratiometric signal path. The bias reaches ib
-* through a PMOS mirror on vdd, as from the bias block.
+* Only vdd carries the ripple. The sensor and cal-pair drive levels are quiet
+* bench sources, because a driver output at VDD is the ratiometric signal
+* path. vcm_ca and ib come from the channel's own sam_vcm and sam_bias.
 vdd      vdd       0  dc {vdd} ac 1
 vhi      drive_hi  0  {vdd}
 vcmref   vcm_ref   0  {vdd/2}
@@ -32,11 +31,9 @@ rtrim3_hi trim3_hi vdd 1k
 rtrim2_hi trim2_hi vdd 1k
 rtrim1_hi trim1_hi vdd 1k
 rtrim0_hi trim0_hi vdd 1k
-rvcm_hi   vcm_hi   vcm_ref  50k
-cvcm_hi   vcm_hi   0        20p
-xmpd_hi   pb_hi pb_hi vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xmpo_hi   ib_hi pb_hi vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-iref_hi   pb_hi 0 10u
+xvcm_hi   vdd 0 0 vcmd_hi vcm_hi sam_vcm
+xbias_hi  vdd 0 en_hi ib_hi ibi_hi sam_bias
+rbi_hi    ibi_hi 0 50k
 csp_hi    sens_hi sp_hi 10p
 csn_hi    sens_hi sn_hi 10p
 rsp_hi    sp_hi drive_hi 50
@@ -45,9 +42,9 @@ cpar_hi   sens_hi 0 5p
 xcal_hi   sens_hi cp_hi cn_hi sam_calcap
 rcp_hi    cp_hi 0 50
 rcn_hi    cn_hi 0 50
-xdm_hi    out_hi vcm_ref vdd 0 ina_hi inb_hi vdd 0 sam_demod
-xra_hi    ina_hi vcm_ref 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
-xrb_hi    inb_hi vcm_ref 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
+xdm_hi    out_hi vcmd_hi vdd 0 ina_hi inb_hi vdd 0 sam_demod
+xra_hi    ina_hi vcmd_hi 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
+xrb_hi    inb_hi vcmd_hi 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
 cw_hi     out_hi 0 20f
 
 * ------------------------------------------------------------------
@@ -65,11 +62,9 @@ rtrim3_lo trim3_lo 0 1k
 rtrim2_lo trim2_lo 0 1k
 rtrim1_lo trim1_lo 0 1k
 rtrim0_lo trim0_lo 0 1k
-rvcm_lo   vcm_lo   vcm_ref  50k
-cvcm_lo   vcm_lo   0        20p
-xmpd_lo   pb_lo pb_lo vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xmpo_lo   ib_lo pb_lo vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-iref_lo   pb_lo 0 10u
+xvcm_lo   vdd 0 0 vcmd_lo vcm_lo sam_vcm
+xbias_lo  vdd 0 en_lo ib_lo ibi_lo sam_bias
+rbi_lo    ibi_lo 0 50k
 csp_lo    sens_lo sp_lo 10p
 csn_lo    sens_lo sn_lo 10p
 rsp_lo    sp_lo drive_hi 50
@@ -78,9 +73,9 @@ cpar_lo   sens_lo 0 5p
 xcal_lo   sens_lo cp_lo cn_lo sam_calcap
 rcp_lo    cp_lo 0 50
 rcn_lo    cn_lo 0 50
-xdm_lo    out_lo vcm_ref vdd 0 ina_lo inb_lo vdd 0 sam_demod
-xra_lo    ina_lo vcm_ref 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
-xrb_lo    inb_lo vcm_ref 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
+xdm_lo    out_lo vcmd_lo vdd 0 ina_lo inb_lo vdd 0 sam_demod
+xra_lo    ina_lo vcmd_lo 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
+xrb_lo    inb_lo vcmd_lo 0 sky130_fd_pr__res_high_po_0p35 L=1273 mult=1 m=1
 cw_lo     out_lo 0 20f
 
 * ------------------------------------------------------------------
