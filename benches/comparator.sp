@@ -3,6 +3,8 @@
 * comparator.sp    comparator trip point and decision time
 * ------------------------------------------------------------------
 
+* Tight tolerances, because at the default reltol the latch resolves the
+* solver's own error rather than a 0.1 mV input.
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .param vref  = 0.9
@@ -13,6 +15,8 @@
 * ------------------------------------------------------------------
 vdd     vdd      0  {vdd}
 xbias   vdd 0 vdd ib_ca ib_int                  sam_bias
+* A diode-connected LVT device stands in for the charge-amplifier op-amp's
+* ib input, which this bench does not hold.
 xload   ib_ca ib_ca 0 0  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 vsettle settle_src  0  0
@@ -46,10 +50,8 @@ op
 let quiet = v(vcm)
 let offset = v(out) - v(drive)
 let centre = quiet - offset
-set vcm_quiet = "$&quiet"
-set follower_offset = "$&offset"
 set centre = "$&centre"
-echo "vcm_v = $vcm_quiet"
+echo "vcm_v = $&quiet"
 alterparam vref = $centre
 reset
 
@@ -66,7 +68,7 @@ repeat 9
   tran 1n 20.5u
   let decision = v(cmp)[length(v(cmp)) - 1]
   let threshold = v(vdd)[0] / 2
-  if decision > threshold
+  if decision gt threshold
     set high = $middle
   else
     set low = $middle
@@ -89,7 +91,7 @@ meas tran cmp_fall_large when v(cmp)=$&threshold fall=1 td=36.5u
 let rising = (cmp_rise_large - strobe_rise_large) * 1e9
 let falling = (cmp_fall_large - strobe_fall_large) * 1e9
 let slower = rising
-if falling > rising
+if falling gt rising
   let slower = falling
 end
 echo "decide_ns = $&slower"
@@ -106,7 +108,7 @@ meas tran cmp_fall_small when v(cmp)=$&threshold fall=1 td=36.5u
 let rising = (cmp_rise_small - strobe_rise_small) * 1e9
 let falling = (cmp_fall_small - strobe_fall_small) * 1e9
 let slower = rising
-if falling > rising
+if falling gt rising
   let slower = falling
 end
 echo "decide_100uv_ns = $&slower"

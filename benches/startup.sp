@@ -12,7 +12,7 @@
 xbias   vdd 0 en ib_ca ib_int                       sam_bias
 vca     ib_ca   ca_ib   0
 vint    ib_int  int_ib  0
-vsettle settle  0  0
+rsettle settle  0  1k
 xvcm    vdd 0 settle vcm vcm_ca                     sam_vcm
 xca     vdd 0 vcm_ca ca_out ca_out ca_ib en         sam_opamp  cc=0.6p rc=3k
 cca     ca_out  0  10p
@@ -62,36 +62,37 @@ xcomp4  vdd4 0 out4 vcm4 strobe4 cmp4               sam_comp
 .control
 set num_threads=1
 save v.x1.vca#branch v.x1.vint#branch v.x2.vca#branch v.x2.vint#branch
-+    v.x3.vca#branch v.x3.vint#branch vcm4 vcm_ca4 vdd1
++    v.x3.vca#branch v.x3.vint#branch vcm4 vcm_ca4
 tran 10n 50u
 
 * Settling after each start
 * Each case starts at its enable edge or where its ramp passes 90 % of vdd,
-* and ends at the last sample outside 5 % of the final current.
+* and ends at the last sample outside 5 % of the final current. A final
+* current under 1 uA adds 100 us, so a bias that never starts cannot pass.
 let current = v.x1.vca#branch
 let outside = abs(current - current[length(current) - 1]) gt 0.05 * current[length(current) - 1]
-let settle_ca1 = (vecmax(outside * time) - 5u) * 1e6
+let settle_ca1 = (vecmax(outside * time) - 5u) * 1e6 + 100 * (current[length(current) - 1] lt 1u)
 let current = v.x1.vint#branch
 let outside = abs(current - current[length(current) - 1]) gt 0.05 * current[length(current) - 1]
-let settle_int1 = (vecmax(outside * time) - 5u) * 1e6
+let settle_int1 = (vecmax(outside * time) - 5u) * 1e6 + 100 * (current[length(current) - 1] lt 1u)
 let settle_case1 = max(max(settle_ca1, settle_int1), 0)
 echo "settle_case1_us = $&settle_case1"
 
 let current = v.x2.vca#branch
 let outside = abs(current - current[length(current) - 1]) gt 0.05 * current[length(current) - 1]
-let settle_ca2 = (vecmax(outside * time) - 10u) * 1e6
+let settle_ca2 = (vecmax(outside * time) - 10u) * 1e6 + 100 * (current[length(current) - 1] lt 1u)
 let current = v.x2.vint#branch
 let outside = abs(current - current[length(current) - 1]) gt 0.05 * current[length(current) - 1]
-let settle_int2 = (vecmax(outside * time) - 10u) * 1e6
+let settle_int2 = (vecmax(outside * time) - 10u) * 1e6 + 100 * (current[length(current) - 1] lt 1u)
 let settle_case2 = max(max(settle_ca2, settle_int2), 0)
 echo "settle_case2_us = $&settle_case2"
 
 let current = v.x3.vca#branch
 let outside = abs(current - current[length(current) - 1]) gt 0.05 * current[length(current) - 1]
-let settle_ca3 = (vecmax(outside * time) - 20u) * 1e6
+let settle_ca3 = (vecmax(outside * time) - 20u) * 1e6 + 100 * (current[length(current) - 1] lt 1u)
 let current = v.x3.vint#branch
 let outside = abs(current - current[length(current) - 1]) gt 0.05 * current[length(current) - 1]
-let settle_int3 = (vecmax(outside * time) - 20u) * 1e6
+let settle_int3 = (vecmax(outside * time) - 20u) * 1e6 + 100 * (current[length(current) - 1] lt 1u)
 let settle_case3 = max(max(settle_ca3, settle_int3), 0)
 echo "settle_case3_us = $&settle_case3"
 
