@@ -30,7 +30,7 @@ xvcm    vdd 0 settle vcm vcm_ca                 sam_vcm
 * with 10 pF.
 vsrc    src      0  pwl(0 {vref + delta} 1 {vref + delta})
 rsrc    src      drive  1k
-xfollow vdd 0 drive out out ib_int vdd          sam_opamp  cc=4p rc=2k
+xfollow vdd 0 drive out out ib_int vdd          sam_opamp  cc=6p rc=3k
 cout    out      0  10p
 
 * ------------------------------------------------------------------

@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------
 * integ_null.sp    calibration null against the lossy output
 * ------------------------------------------------------------------
-* ca_out is a square wave 3 mV either side of vcm, in step with the
-* excitation. The output after eight whole cycles of integration from
-* reset is compared with the settled lossy output.
+* ca_out sits 3 mV above vcm. The commutated offset must leave the output
+* after eight whole cycles of integration from reset equal to the settled
+* lossy output, so that the calibration null is the operating null.
 
 * ------------------------------------------------------------------
 * Supply, clock, controls
@@ -27,7 +27,7 @@ vlow    low 0 0
 xbias   vdd 0 en ib_ca ib_int sam_bias
 xvcm    vdd 0 settle vcm vcm_ca sam_vcm
 xexc    vdd 0 clk low exp exn cp cn phi phib half dm dmb clk_int sam_exc
-vca     ca_src vcm pulse(-3m 3m 1u 5n 5n 995n 2u)
+vca     ca_src vcm 3m
 rca     ca_src ca_out 100
 xdemod  ca_out vcm dm dmb ina inb vdd 0 sam_demod
 xinteg  vdd 0 ina inb vcm out ib_int cal int_rst en sam_integ

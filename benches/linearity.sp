@@ -34,8 +34,21 @@ cvcm    vcm 0 10p
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(xdut.xinteg.x1.tail) v(xdut.xinteg.na) v(xdut.xinteg.nb) v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 tran 10n 595u
+
+* integrator op-amp at x = -1 and x = +1
+
+meas tran tail_xm1_v avg v(xdut.xinteg.x1.tail) from=185u to=205u
+meas tran tail_xp1_v avg v(xdut.xinteg.x1.tail) from=575u to=595u
+meas tran cm_xm1_v avg v(xdut.xinteg.nb) from=185u to=205u
+meas tran cm_xp1_v avg v(xdut.xinteg.nb) from=575u to=595u
+meas tran out_xm1 avg v(out) from=185u to=205u
+meas tran out_xp1 avg v(out) from=575u to=595u
+meas tran diff_xm1 avg v(xdut.xinteg.na,xdut.xinteg.nb) from=185u to=205u
+meas tran diff_xp1 avg v(xdut.xinteg.na,xdut.xinteg.nb) from=575u to=595u
+let open_loop_gain_db = 20 * log10(abs((out_xp1 - out_xm1) / (diff_xp1 - diff_xm1)))
+echo "open_loop_gain_db = $&open_loop_gain_db"
 let vsupply = v(vdd)
 let diff = v(out) - v(vcm)
 let segments = (v(c1) + v(c2) + v(c3) + v(c4) + v(c5) + v(c6)) / vsupply

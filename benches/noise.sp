@@ -45,15 +45,12 @@ cout    out 0 10p
 set num_threads=1
 op
 set vsupply = "$&v(vdd)"
-noise v(ca_out) vexp dec 40 100k 30meg
-let folded = 0
-let k = 1
-while k < 40
-  let f = k * 500e3
-  meas noise density find onoise_spectrum at=$&f
-  let folded = folded + 8 / (pi * pi * k * k) * density * density
-  let k = k + 2
-end
+noise v(ca_out) vexp lin 40 0.5meg 20meg
+setplot noise1
+let harmonic = frequency / 500e3
+let odd = harmonic - 2 * floor(harmonic / 2)
+let weight = odd * 8 / (pi * pi * harmonic * harmonic)
+let folded = mean(weight * onoise_spectrum * onoise_spectrum) * length(weight)
 set folded = "$&folded"
 noise v(out, vcm) vina dec 20 1 1k
 setplot noise4

@@ -4,8 +4,8 @@
 vdd     vdd 0 {vdd}
 vin     in 0 {vdd/2}
 xbias   vdd 0 vdd ib_ca ib_int sam_bias
-xca     vdd 0 in out_ca out_ca ib_ca vdd sam_opamp cc=0.6p rc=3k
-xint    vdd 0 in out_int out_int ib_int vdd sam_opamp cc=4.2p rc=1.2k
+xca     vdd 0 in out_ca out_ca ib_ca vdd sam_opamp cc=0.9p rc=10k
+xint    vdd 0 in out_int out_int ib_int vdd sam_opamp cc=6p rc=3k
 cca     out_ca 0 10p
 cint    out_int 0 10p
 

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .param sw    = 0
-.param cc_ca = 0.6p   rc_ca = 3k
+.param cc_ca = 0.9p   rc_ca = 10k
 
 * ------------------------------------------------------------------
 * Supplies and references

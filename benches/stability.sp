@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------
 
 .param sw     = 0
-.param cc_ca  = 0.6p   rc_ca  = 3k
-.param cc_int = 4.2p   rc_int = 1.2k
+.param cc_ca  = 0.9p   rc_ca  = 10k
+.param cc_int = 6p     rc_int = 3k
 
 * ------------------------------------------------------------------
 * Supplies and references

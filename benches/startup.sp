@@ -14,9 +14,9 @@ vca     ib_ca   ca_ib   0
 vint    ib_int  int_ib  0
 rsettle settle  0  1k
 xvcm    vdd 0 settle vcm vcm_ca                     sam_vcm
-xca     vdd 0 vcm_ca ca_out ca_out ca_ib en         sam_opamp  cc=0.6p rc=3k
+xca     vdd 0 vcm_ca ca_out ca_out ca_ib en         sam_opamp  cc=0.9p rc=10k
 cca     ca_out  0  10p
-xint    vdd 0 vcm out out int_ib en                 sam_opamp  cc=4p rc=2k
+xint    vdd 0 vcm out out int_ib en                 sam_opamp  cc=6p rc=3k
 cint    out     0  10p
 .ends start_case
 

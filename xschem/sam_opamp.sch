@@ -18,60 +18,60 @@ C {lab_pin.sym} 180 -700 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 -670 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -700 0 1 {name=l4 lab=vss}
 T {W/L 10/1: 0.15 V saturation, 10 uA reference} 160 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -700 0 0 {name=M10 L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -700 0 0 {name=M10 L=1 W=15 nf=3 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -730 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 440 -700 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 480 -670 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 480 -700 0 1 {name=l8 lab=vss}
-T {1:1 tail, low Vdsat for 0.69 V input} 420 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -700 0 0 {name=M1 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {15 uA tail, low Vdsat for 0.69 V input} 420 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -700 0 0 {name=M1 L=5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -730 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 700 -700 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 740 -670 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 740 -700 0 1 {name=l12 lab=vss}
-T {gm/Id near 14 for slew} 680 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -700 0 0 {name=M2 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 24/5: 0.5 mV sigma, gm/Id 15 for slew} 680 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -700 0 0 {name=M2 L=5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 960 -700 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1000 -670 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1000 -700 0 1 {name=l16 lab=vss}
 T {matched to M1} 940 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -700 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -700 0 0 {name=M3 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -670 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 1220 -700 0 0 {name=l18 lab=n1}
 C {lab_pin.sym} 1260 -730 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1260 -700 0 1 {name=l20 lab=vdd}
-T {mirror input, B reference} 1200 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 16/2: 1.1 mV sigma, n1 headroom at 1.62 V} 1200 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=M4 L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -670 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 1480 -700 0 0 {name=l22 lab=n2}
 C {lab_pin.sym} 1520 -730 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 -700 0 1 {name=l24 lab=vdd}
-T {mirror input, B reference} 1460 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M5 L=0.5 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matched to M3} 1460 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M5 L=1.2 W=26 nf=4 mult=1 ad=3.77 as=5.655 pd=27.16 ps=40.74 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l25 lab=n3}
 C {lab_pin.sym} 180 -500 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 220 -530 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 -500 0 1 {name=l28 lab=vdd}
-T {B = 4} 160 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M6 L=0.5 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {B = 3.3, same area as M3 for matching} 160 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M6 L=1.2 W=26 nf=4 mult=1 ad=3.77 as=5.655 pd=27.16 ps=40.74 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -470 0 1 {name=l29 lab=y}
 C {lab_pin.sym} 440 -500 0 0 {name=l30 lab=n2}
 C {lab_pin.sym} 480 -530 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 480 -500 0 1 {name=l32 lab=vdd}
-T {B = 4} 420 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -500 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {B = 3.3, same area as M4 for matching} 420 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -500 0 0 {name=M7 L=3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -530 0 1 {name=l33 lab=n3}
 C {lab_pin.sym} 700 -500 0 0 {name=l34 lab=n3}
 C {lab_pin.sym} 740 -470 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 740 -500 0 1 {name=l36 lab=vss}
-T {unity NMOS mirror} 680 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 4/3: low gm for matching, n3 pole high} 680 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=M8 L=3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -530 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 960 -500 0 0 {name=l38 lab=n3}
 C {lab_pin.sym} 1000 -470 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1000 -500 0 1 {name=l40 lab=vss}
-T {unity NMOS mirror} 940 -455 0 0 0.2 0.2 {}
+T {unity NMOS mirror, matched to M7} 940 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -500 0 0 {name=M21 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -530 0 1 {name=l41 lab=y}
 C {lab_pin.sym} 1220 -500 0 0 {name=l42 lab=vbn2}
@@ -279,3 +279,11 @@ C {capa.sym} 980 700 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic ca
 C {lab_pin.sym} 980 670 0 1 {name=l174 lab=out}
 C {lab_pin.sym} 980 730 0 1 {name=l175 lab=vss}
 T {wire-load estimate, out 50 um} 940 745 0 0 0.2 0.2 {}
+C {capa.sym} 1240 700 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 670 0 1 {name=l176 lab=n1}
+C {lab_pin.sym} 1240 730 0 1 {name=l177 lab=vss}
+T {wire-load estimate, n1 30 um} 1200 745 0 0 0.2 0.2 {}
+C {capa.sym} 1500 700 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 670 0 1 {name=l178 lab=n2}
+C {lab_pin.sym} 1500 730 0 1 {name=l179 lab=vss}
+T {wire-load estimate, n2 30 um} 1460 745 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname cc=@cc rc=@rc"
-template="name=x1 cc=0.6p rc=3k"
+template="name=x1 cc=0.9p rc=10k"
 }
 V {}
 S {}
