@@ -36,8 +36,8 @@ cout    out      0  10p
 * ------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------
-* One strobe every 18 us, 2 us wide, as in each calibration trial
-vstrobe strobe_src  0  pulse(0 {vdd} 1u 5n 5n 1995n 18u)
+* One strobe every 18 us, 1 us wide, as in each calibration trial
+vstrobe strobe_src  0  pulse(0 {vdd} 1u 5n 5n 995n 18u)
 rstrobe strobe_src  strobe  50
 xcomp   vdd 0 out vcm strobe cmp                sam_comp
 

@@ -60,3 +60,37 @@ The delay inverters (L 0.5 um) also drove every phase tap, and the gap between p
 ----------------------------------------------
 .meas lines with param= were evaluated again after the control section and failed, so the
 figures read as missing. Figures are computed with let and echo inside the control section.
+
+1.10 Output latch loaded unequally
+----------------------------------
+The comparator's NAND latch loaded the StrongARM's two outputs unequally, depending on the state
+it held, and shifted the trip point with the previous decision (a -0.1 mV input read high at
+slow_cold and fast_hot). Equal inverters now buffer both outputs into a NOR latch.
+
+1.11 Floating comparator tail in reset
+--------------------------------------
+With the tail node floating during reset it recharged slowly, and the input pair's gate charge
+drifted for tens of microseconds. Through the soft vcm node this moved the next decision by about
+0.08 mV. The tail is now precharged to vdd in reset.
+
+1.12 Second stable state of the bias
+------------------------------------
+The start-up injector of the beta multiplier ran from the PMOS to the NMOS gate line. At slow_cold
+with the op-amp loads it made a second stable state at 0.12 uA. The injector now pulls the PMOS
+gate line to vss.
+
+1.13 Op-amp offset far beyond the trim range
+--------------------------------------------
+The first op-amp had a 3/1 input pair and 2/0.5 loads, and its input offset had a sigma of 8 to
+9 mV (opamp_offset bench, 300 samples at tt). The integrator's offset reaches OUT 2.25 times, so
+mismatch runs of the channel drove the search to code 0 or 63. The input pair is now 24/5, the
+loads 16/2, the B mirror 26/1.2 with B = 3.3 and the NMOS mirror 4/3, for a sigma of 1.7 mV. The
+larger first stage lowered the mirror pole, so the compensation moved to cc = 0.9 pF, rc = 10 kohm
+for the charge amplifier and cc = 6 pF, rc = 3 kohm for the integrator.
+
+1.14 Mismatch hidden outside the kit's compatibility mode
+---------------------------------------------------------
+A mismatch sample of the channel bench (slow_cold, seed 2) rerun by hand without the kit's
+ngspice settings (ngbehavior=hsa) ended at code 31 with a small offset, while the same deck under
+signoff ended at code 63 with the search out of range. The hand run had hidden the op-amp offset
+of 1.13. Decks taken from a signoff run folder are rerun only with that folder's .spiceinit.

@@ -12,7 +12,7 @@ module sam_ctrl (
     output reg        cal,
     output wire       ca_rst,
     output wire       int_rst,
-    output reg        strobe,
+    output wire       strobe,
     output reg        settle,
     output reg        cal_done
 );
@@ -89,19 +89,30 @@ module sam_ctrl (
 
     // Falling-edge timing of resets and strobe
     // The resets fall half a cycle after they rise, so each integration spans whole
-    // cycles and the strobe rises on an edge where nothing else moves.
+    // cycles. The strobe lasts only the half cycle before the next reset: the comparator's
+    // kickback on vcm at both strobe edges then settles while the integrator is held in
+    // reset, not during the next integration.
     reg release_mark;
+    reg strobe_mark;
+    reg strobe_clear;
 
     always @(negedge clk or negedge sync_rst_n)
         if (!sync_rst_n) begin
             release_mark <= 1'b0;
-            strobe       <= 1'b0;
+            strobe_mark  <= 1'b0;
         end else begin
             release_mark <= reset_request && state != WAIT;
-            strobe       <= state == SEARCH && count == PHASE_LAST;
+            strobe_mark  <= state == SEARCH && count == PHASE_LAST;
         end
+
+    always @(posedge clk or negedge sync_rst_n)
+        if (!sync_rst_n)
+            strobe_clear <= 1'b0;
+        else
+            strobe_clear <= strobe_mark;
 
     assign ca_rst  = reset_request & ~release_mark;
     assign int_rst = reset_request & ~release_mark;
+    assign strobe  = strobe_mark & ~strobe_clear;
 
 endmodule

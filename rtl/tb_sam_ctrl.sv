@@ -59,8 +59,8 @@ module tb_sam_ctrl;
         end
 
     // Edge discipline
-    // Resets rise on rising edges and fall on falling edges, the strobe moves only on falling
-    // edges, and every other output only on rising edges. Changes made by the asynchronous
+    // Resets rise on rising edges and fall on falling edges, the strobe rises on falling
+    // edges and falls on rising edges, and every other output moves only on rising edges. Changes made by the asynchronous
     // reset are exempt.
     bit edge_error;
 
@@ -68,7 +68,8 @@ module tb_sam_ctrl;
     always @(negedge ca_rst)  if (rst_n && clk !== 1'b0) edge_error = 1;
     always @(posedge int_rst) if (rst_n && clk !== 1'b1) edge_error = 1;
     always @(negedge int_rst) if (rst_n && clk !== 1'b0) edge_error = 1;
-    always @(strobe)          if (rst_n && clk !== 1'b0) edge_error = 1;
+    always @(posedge strobe)  if (rst_n && clk !== 1'b0) edge_error = 1;
+    always @(negedge strobe)  if (rst_n && clk !== 1'b1) edge_error = 1;
     always @(trim or cal or settle or cal_done)
         if (rst_n && clk !== 1'b1) edge_error = 1;
 
@@ -170,7 +171,7 @@ module tb_sam_ctrl;
                       $sformatf("%s: bit %0d integrates %0.2f cycles", label, 5 - b,
                                 (strobe_rise[b] - reset_fall[b]) / PERIOD));
             if (strobe_rise.size() > b && strobe_fall.size() > b)
-                check(strobe_fall[b] - strobe_rise[b] == PERIOD,
+                check(strobe_fall[b] - strobe_rise[b] == PERIOD / 2,
                       $sformatf("%s: bit %0d strobe lasts %0.2f cycles", label, 5 - b,
                                 (strobe_fall[b] - strobe_rise[b]) / PERIOD));
         end

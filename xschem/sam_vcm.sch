@@ -12,20 +12,24 @@ C {iopin.sym} 80 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} 80 -540 0 0 {name=p3 lab=settle}
 C {opin.sym} 80 -510 0 0 {name=p4 lab=vcm}
 C {opin.sym} 80 -480 0 0 {name=p5 lab=vcm_ca}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 -560 0 0 {name=R1 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 -560 0 0 {name=R1 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -590 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 360 -530 0 0 {name=l2 lab=vcm}
 C {lab_pin.sym} 340 -560 0 0 {name=l3 lab=vss}
-T {divider top, Thevenin 88 kOhm, 100 kOhm at high res} 300 -510 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 -560 0 0 {name=R2 L=175 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {divider top, Thevenin 22 kOhm: comparator kickback on vcm recovers within the reset half-cycle} 300 -510 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 -560 0 0 {name=R2 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -590 0 0 {name=l4 lab=vcm}
 C {lab_pin.sym} 620 -530 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 600 -560 0 0 {name=l6 lab=vss}
 T {divider bottom, equal to R1} 560 -510 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -560 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -560 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 -590 0 0 {name=l7 lab=vcm}
 C {lab_pin.sym} 880 -530 0 0 {name=l8 lab=vss}
-T {decoupling, small so settle stays under 20 us} 820 -510 0 0 0.18 0.18 {}
+T {decoupling 9.8 pF, one of two} 820 -510 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -380 0 0 {name=C4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 880 -410 0 0 {name=l90 lab=vcm}
+C {lab_pin.sym} 880 -350 0 0 {name=l91 lab=vss}
+T {decoupling 9.8 pF, one of two} 820 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1140 -560 0 0 {name=R3 L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 -590 0 0 {name=l9 lab=vcm}
 C {lab_pin.sym} 1140 -530 0 0 {name=l10 lab=filter1}
