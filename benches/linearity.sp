@@ -38,6 +38,7 @@ save v(xdut.xinteg.x1.tail) v(xdut.xinteg.na) v(xdut.xinteg.nb) v(vdd) v(out) v(
 tran 10n 595u
 
 * integrator op-amp at x = -1 and x = +1
+let input_diff = v(xdut.xinteg.na) - v(xdut.xinteg.nb)
 
 meas tran tail_xm1_v avg v(xdut.xinteg.x1.tail) from=185u to=205u
 meas tran tail_xp1_v avg v(xdut.xinteg.x1.tail) from=575u to=595u
@@ -45,8 +46,8 @@ meas tran cm_xm1_v avg v(xdut.xinteg.nb) from=185u to=205u
 meas tran cm_xp1_v avg v(xdut.xinteg.nb) from=575u to=595u
 meas tran out_xm1 avg v(out) from=185u to=205u
 meas tran out_xp1 avg v(out) from=575u to=595u
-meas tran diff_xm1 avg v(xdut.xinteg.na,xdut.xinteg.nb) from=185u to=205u
-meas tran diff_xp1 avg v(xdut.xinteg.na,xdut.xinteg.nb) from=575u to=595u
+meas tran diff_xm1 avg input_diff from=185u to=205u
+meas tran diff_xp1 avg input_diff from=575u to=595u
 let open_loop_gain_db = 20 * log10(abs((out_xp1 - out_xm1) / (diff_xp1 - diff_xm1)))
 echo "open_loop_gain_db = $&open_loop_gain_db"
 let vsupply = v(vdd)

@@ -94,3 +94,14 @@ A mismatch sample of the channel bench (slow_cold, seed 2) rerun by hand without
 ngspice settings (ngbehavior=hsa) ended at code 31 with a small offset, while the same deck under
 signoff ended at code 63 with the search out of range. The hand run had hidden the op-amp offset
 of 1.13. Decks taken from a signoff run folder are rerun only with that folder's .spiceinit.
+
+1.15 Comparator kickback inside the integration window
+------------------------------------------------------
+With the strobe held for a whole cycle, its falling edge (the comparator's precharge) met the
+release of the integrator reset. Each strobe edge kicks vcm by about 25 mV, and the kick at the
+start of the integration decayed through the first microseconds of the next trial, where the
+demodulator commutes vcm into the integrator. Every calibration ended about one LSB off: the
+channel bench showed 0.40 % FS residual offset at tt on nominal devices. The strobe now lasts
+only the half cycle before the next reset, and vcm has a 22 kohm divider with 19.6 pF of
+decoupling, so both kicks decay while the integrator is held in reset. The residual at tt fell
+to 0.001 % FS.

@@ -26,7 +26,43 @@ in the same run as each figure.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), taken from one `signoff run
+signoff/samsync.toml` of this tree on the machine described in section 5. The worst corner is
+given; corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
+125 C). The linearity figures are from `signoff sim signoff/samsync.toml linearity` of the same
+tree, because that bench's run in the whole run stopped on a measure later corrected.
+
+| row | limit | figure, worst corner | bench | source | status |
+|---|---|---|---|---|---|
+| function_typical, five-point nonlinearity | ≤ 1.0 % FS | 0.33 % FS, tt | transfer | schematic | met |
+| function, offset on nominal devices | ±0.4 % FS | 0.18 % FS, slow_cold | channel | schematic | met |
+| nonlinearity, seven points | ≤ 1.0 % FS | 1.04 % FS, slow_cold (0.27 tt, 0.18 fast_hot) | linearity | schematic | missed, pending |
+| residual_offset, 5 seeds a corner | ±0.4 % FS | 0.33 % FS, slow_cold seed 1 | channel | schematic | met |
+| offset before trim (printed) | none | −1.34 to +0.34 % FS | channel | schematic | stretch |
+| supply_ripple_shift | ±0.2 % FS | 0.098 % FS, slow_cold | ripple | schematic | met |
+| ca_psrr at 500 kHz | ≥ 20 dB | 23.6 dB, slow_cold | psrr | schematic | met |
+| ca_phase_margin | ≥ 55° | 58.2°, slow_cold | stability | schematic | met |
+| integrator_phase_margin | ≥ 55° | 76.7°, slow_cold | stability | schematic | met |
+| calibration_time | ≤ 150 µs | 129.0 µs | channel | schematic | met |
+| supply_power | ≤ 1.0 mW | 0.546 mW, tt | channel | schematic | met |
+| bias_startup | ≤ 16 µs | 0.24 µs, slow_cold | startup | schematic | met |
+| resolution (estimate from .noise) | ≤ 10 fF rms | 0.35 fF rms, slow_cold | noise | schematic | stretch, met |
+| residual_offset_stretch | ±0.2 % FS | 0.33 % FS, slow_cold seed 1 | channel | schematic | stretch, missed |
+| logic_reset | 0 outputs | 0 | logic (Icarus) | RTL | met |
+| model_agreement, model_nonlinearity, logic_bench, flow rows | | not built | | | pending |
+| demod_ron (own row) | ≤ 2000 Ω | 1295 Ω, slow_cold | demod | schematic | met |
+| comparator_trip (own row) | ±0.1 mV | −0.132 mV, slow_cold | comparator | schematic | missed, pending |
+| integrator_null (own row, tt) | ±0.05 mV | −0.007 mV, tt | integ_null | schematic | met |
+
+The main job, `make transfer`, calibrates to code 33 at tt and gives the five outputs below
+(OUT − VCM, from the transfer bench of the same run). doc/transfer.png plots them against the
+least-squares line and the ideal line of the nominal chain.
+
+| x | −1 | −0.5 | 0 | 0.5 | 1 |
+|---|---|---|---|---|---|
+| OUT − VCM (mV) | −421.70 | −212.53 | −0.003 | 212.54 | 421.64 |
+
+![transfer at tt](doc/transfer.png)
 
 ## 3 Tools
 
@@ -52,7 +88,15 @@ BENCH --corner tt` runs one bench at one corner.
 
 ## 5 Simulation cost
 
-SIM_COST
+The whole `signoff run` took 27.7 minutes on 8 cores and 155 CPU-minutes, fault phase included
+(one fault, rerun of the transfer bench in 450 s). This is over the plan's 100 CPU-minutes for
+the main phase, and stands in signoff/pending. The channel bench simulates 330 µs in about 270
+CPU-seconds at tt, so about 0.8 CPU-s per simulated µs with the logic in d_cosim. The CPU
+figures were read with the machine shared by other simulations, which inflates them somewhat.
+
+The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
+through reset and for the 20 µs wait after release (signal settle), and the startup bench shows
+VCM_CA within 0.01 mV of its final value 20 µs after a supply step at every corner.
 
 ## 6 Open items
 
