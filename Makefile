@@ -56,7 +56,6 @@ build/rtl/tb_sam_ctrl.vvp: rtl/sam_ctrl.sv rtl/tb_sam_ctrl.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s tb_sam_ctrl -o $@ $^
 
-
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------

@@ -28,7 +28,9 @@ the schematic.
      - Comparator gate kickback dips OUT (11 pF) by 25 to 48 mV and VCM (50 pF) by 6 to 10 mV, so
        every decision is taken 20 to 38 mV off balance.
      - high
-     - Equal series resistor and equal local MIM on both comparator inputs, inside sam_comp.
+     - Equal series resistor and equal local MIM on both comparator inputs, inside sam_comp. The
+       strobe lasts half a cycle and vcm has a 22 kohm divider, so the kickback on vcm settles
+       inside the integrator reset (design notes, section 1.15).
      - comparator bench, row comparator_trip (trip point with its real neighbours within
        0.1 mV, nominal devices). Trip point -0.001 mV at tt, +0.024 mV at fast_hot, -0.132 mV at slow_cold (missed, listed as open); the function row is met at every corner.
    * - DR2
@@ -47,7 +49,7 @@ the schematic.
      - The integrator op-amp is held to input 0.69 to 0.93 V and output 0.34 to 1.25 V at 1.62 V
        with at least 60 dB, and +-0.56 V at 1.98 V; full scale is 0.45 V at 1.8 V.
      - linearity bench at every corner; the op-amp's tail voltage, input common mode and gain at
-       x = +-1 are printed by the integ_state bench. At slow_cold and x = -1 the tail sits at 0.15 V with the input at 0.74 V, and the open-loop gain between x = -1 and +1 is 73.7 dB (83.1 dB at tt).
+       x = +-1 are printed by the linearity bench. At slow_cold and x = -1 the tail sits at 0.15 V with the input at 0.74 V, and the open-loop gain between x = -1 and +1 is 73.7 dB (83.1 dB at tt).
    * - DR4
      - With only the feedback Rint opened, the calibration null differs from the operating null by
        0.19 of the charge-amplifier offset less 0.34 Vos, 0.25 to 0.49 % FS.
@@ -83,7 +85,7 @@ the schematic.
      - high
      - 100 CPU-minutes for the main phase and 20 for faults; faults aim at rows that run on
        nominal devices; CPU seconds per simulated microsecond are recorded.
-     - The planted fault aims at function_typical. CPU figures are in the datasheet. The fault is caught (40.6 % FS). The whole run takes 155 CPU-minutes, over the budget, and is listed as open.
+     - The planted fault aims at function_typical. CPU figures are in the README, section 5. The fault is caught (40.6 % FS). The whole run takes 155 CPU-minutes, over the budget, and is listed as open.
    * - DR9
      - With code 63 in phase phi, 0.504 pF of trim plates at VDD give a share of 0.050, so the
        PSRR budget totals 0.103 (19.8 dB).
@@ -106,6 +108,6 @@ the schematic.
        starts, and its ramp is commutated into a decision error of up to 1.5 LSB.
      - medium
      - The fast-settle switch stays closed through reset and the 20 us wait (signal settle from
-       the logic); the minimum reset time after VDD is valid is stated in the datasheet.
+       the logic); the minimum reset time after VDD is valid is stated in the README, section 5.
      - startup bench (vcm_ca after a supply ramp with settle high); a channel run started from a
        supply ramp is not built yet. vcm_ca within 0.01 mV 20 us after a supply step at every corner.

@@ -89,7 +89,8 @@ BENCH --corner tt` runs one bench at one corner.
 ## 5 Simulation cost
 
 The whole `signoff run` took 27.7 minutes on 8 cores and 155 CPU-minutes, fault phase included
-(one fault, rerun of the transfer bench in 450 s). This is over the plan's 100 CPU-minutes for
+(one fault, rerun of the transfer bench in 450 s), and `.ci/run` on a clean clone took 25.9
+minutes and 142 CPU-minutes. This is over the plan's 100 CPU-minutes for
 the main phase, and stands in signoff/pending. The channel bench simulates 330 µs in about 270
 CPU-seconds at tt, so about 0.8 CPU-s per simulated µs with the logic in d_cosim. The CPU
 figures were read with the machine shared by other simulations, which inflates them somewhat.
