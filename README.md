@@ -84,7 +84,9 @@ On a fresh machine two commands do all the set-up.
 Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/xschem/. The
 channel top is hand-written SPICE (spice/samsync.spice), the logic is rtl/sam_ctrl.sv, and the
 benches are plain ngspice decks in benches/. While designing, `signoff sim signoff/samsync.toml
-BENCH --corner tt` runs one bench at one corner.
+BENCH --corner tt` runs one bench at one corner. The benches exc, cosim and
+opamp_offset hold no row of the specification, so `signoff run` does not run them; they are
+design aids for `signoff sim` (opamp_offset with `--samples 300`).
 
 ## 5 Simulation cost
 
