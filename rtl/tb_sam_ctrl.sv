@@ -60,8 +60,8 @@ module tb_sam_ctrl;
 
     // Edge discipline
     // Resets rise on rising edges and fall on falling edges, the strobe rises on falling
-    // edges and falls on rising edges, and every other output moves only on rising edges. Changes made by the asynchronous
-    // reset are exempt.
+    // edges and falls on rising edges, and every other output moves only on rising edges.
+    // Changes made by the asynchronous reset are exempt.
     bit edge_error;
 
     always @(posedge ca_rst)  if (rst_n && clk !== 1'b1) edge_error = 1;
