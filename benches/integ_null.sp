@@ -30,7 +30,7 @@ xexc    vdd 0 clk low exp exn cp cn phi phib half dm dmb clk_int sam_exc
 vca     ca_src vcm 3m
 rca     ca_src ca_out 100
 xdemod  ca_out vcm dm dmb ina inb vdd 0 sam_demod
-xinteg  vdd 0 ina inb vcm out ib_int cal int_rst en sam_integ
+xinteg  vdd 0 ina inb vcm out out ib_int cal int_rst en sam_integ
 xcomp   vdd 0 out vcm low cmp sam_comp
 cout    out 0 10p
 cvcm    vcm 0 10p

@@ -28,7 +28,7 @@ xsensor exp exn sens high high low low sensor4
 xcal    sens cp cn sam_calcap
 rcp     cp 0 50
 rcn     cn 0 50
-xca     vdd 0 sens ca_out vcm_ca ib_ca low high low high low low low low low low vdd sam_ca
+xca     vdd 0 sens ca_out ca_out vcm_ca ib_ca low high low high low low low low low low vdd sam_ca
 xdemod  ca_out vcm low high ina_ca inb_ca vdd 0 sam_demod
 rina    ina_ca vcm 1.27meg
 rinb    inb_ca vcm 1.27meg
@@ -37,7 +37,7 @@ rinb    inb_ca vcm 1.27meg
 * Integrator in operation, driven from ina
 * ------------------------------------------------------------------
 vina    ina vcm dc 0 ac 1
-xinteg  vdd 0 ina vcm vcm out ib_int low low vdd sam_integ
+xinteg  vdd 0 ina vcm vcm out out ib_int low low vdd sam_integ
 xcomp   vdd 0 out vcm low cmp sam_comp
 cout    out 0 10p
 

@@ -6,17 +6,23 @@
 * ------------------------------------------------------------------
 * One bias with its loads
 * ------------------------------------------------------------------
-* The bias feeds the ib pins of the charge-amplifier and integrator
-* op-amps, each a follower of vcm enabled with the bias.
+* The bias feeds the ib pins of the charge amplifier and the integrator,
+* both held in reset as the logic holds them until the search starts.
 .subckt start_case vdd en
 xbias   vdd 0 en ib_ca ib_int                       sam_bias
 vca     ib_ca   ca_ib   0
 vint    ib_int  int_ib  0
 rsettle settle  0  1k
+rhold   hold    vdd  1k
+rlow    low     0    1k
 xvcm    vdd 0 settle vcm vcm_ca                     sam_vcm
-xca     vdd 0 vcm_ca ca_out ca_out ca_ib en         sam_opamp  cc=0.9p rc=10k
-cca     ca_out  0  10p
-xint    vdd 0 vcm out out int_ib en                 sam_opamp  cc=6p rc=3k
+xca     vdd 0 sens ca_out ca_out vcm_ca ca_ib low low low
++       low low low low low low hold en             sam_ca
+xcal    sens cp cn                                  sam_calcap
+rcp     cp 0 50
+rcn     cn 0 50
+csens   sens 0 25p
+xinteg  vdd 0 vcm vcm vcm out out int_ib hold hold en  sam_integ
 cint    out     0  10p
 .ends start_case
 

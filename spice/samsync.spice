@@ -1,38 +1,75 @@
 * ------------------------------------------------------------------
-* samsync.spice    channel top with its calibration logic
+* samsync.spice    channel top, analog core and calibration logic
 * ------------------------------------------------------------------
+* Each op-amp's output leaves its cell on a port of its own (amp_out).
+* samsync joins it to the feedback node, and the stability bench opens
+* the loop there with its probe.
 * The logic's d_cosim model, sam_ctrl_cosim, is defined by each deck,
 * because the compiled logic lies under the project root.
 
 .model sam_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model sam_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
 
-.subckt samsync vdd vss clk rst_n exp exn sens out vcm cal_done
+* ------------------------------------------------------------------
+* Analog core
+* ------------------------------------------------------------------
+.subckt samsync_analog vdd vss clk rst_n exp exn sens out vcm ca_out ca_amp int_amp
++ trim5 trim4 trim3 trim2 trim1 trim0 cal ca_rst int_rst strobe settle cmp clk_int
 
-* ------------------------------------------------------------------
-* Bias and references
-* ------------------------------------------------------------------
+* bias and references
 xbias   vdd vss rst_n ib_ca ib_int                        sam_bias
 xvcm    vdd vss settle vcm vcm_ca                         sam_vcm
 
-* ------------------------------------------------------------------
-* Excitation, sensor interface, charge amplifier
-* ------------------------------------------------------------------
+* excitation, sensor interface, charge amplifier
 xexc    vdd vss clk cal exp exn cp cn phi phib half dm dmb clk_int  sam_exc
 xcal    sens cp cn                                        sam_calcap
-xca     vdd vss sens ca_out vcm_ca ib_ca phi phib half
+xca     vdd vss sens ca_out ca_amp vcm_ca ib_ca phi phib half
 +       trim5 trim4 trim3 trim2 trim1 trim0 ca_rst rst_n  sam_ca
 
-* ------------------------------------------------------------------
-* Demodulator, integrator, comparator
-* ------------------------------------------------------------------
+* demodulator, integrator, comparator
 xdemod  ca_out vcm dm dmb ina inb vdd vss                 sam_demod
-xinteg  vdd vss ina inb vcm out ib_int cal int_rst rst_n  sam_integ
+xinteg  vdd vss ina inb vcm out int_amp ib_int cal int_rst rst_n  sam_integ
 xcomp   vdd vss out vcm strobe cmp                        sam_comp
 
+* wire-load estimates of the top-level routes
+cw_sens   sens   vss 30f
+cw_caout  ca_out vss 25f
+cw_vcm    vcm    vss 60f
+cw_out    out    vss 25f
+cw_ina    ina    vss 15f
+cw_inb    inb    vss 15f
+
+* Wire-load estimates inside cells that are simulated as schematics. They
+* reach inner nets by instance path, so the drawn cells hold kit devices
+* only and lose these lines once their extraction is simulated.
+cw_ca_sens     sens           vss 40f
+cw_ca_out      ca_out         vss 20f
+cw_ca_vddf     xca.vddf       vss 20f
+cw_ca_plate5   xca.plate5     vss 8f
+cw_ca_plate4   xca.plate4     vss 5f
+cw_ca_plateh   xca.plate_h    vss 8f
+cw_ca_rstmid   xca.rst_mid    vss 2f
+cw_ca_amp      ca_amp         vss 5f
+cw_ca_x        xca.x1.x       vss 3f
+cw_ca_y        xca.x1.y       vss 3f
+cw_ca_n1       xca.x1.n1      vss 3f
+cw_ca_n2       xca.x1.n2      vss 3f
+cw_int_amp     int_amp        vss 5f
+cw_int_x       xinteg.x1.x    vss 3f
+cw_int_y       xinteg.x1.y    vss 3f
+cw_int_n1      xinteg.x1.n1   vss 3f
+cw_int_n2      xinteg.x1.n2   vss 3f
+
+.ends samsync_analog
+
 * ------------------------------------------------------------------
-* Calibration logic
+* Channel with its calibration logic
 * ------------------------------------------------------------------
+.subckt samsync vdd vss clk rst_n exp exn sens out vcm cal_done
+xanalog vdd vss clk rst_n exp exn sens out vcm ca_out ca_out out
++       trim5 trim4 trim3 trim2 trim1 trim0 cal ca_rst int_rst strobe settle cmp clk_int
++       samsync_analog
+
 aadc    [clk_int rst_n cmp] [d_clk d_rst_n d_cmp]         sam_adc
 actrl   [d_clk d_rst_n d_cmp]
 +       [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
@@ -41,15 +78,4 @@ adac    [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 +        d_cal d_ca_rst d_int_rst d_strobe d_settle d_cal_done]
 +       [trim5 trim4 trim3 trim2 trim1 trim0
 +        cal ca_rst int_rst strobe settle cal_done]       sam_dac
-
-* ------------------------------------------------------------------
-* Wire-load estimates of the top-level routes
-* ------------------------------------------------------------------
-cw_sens   sens   vss 30f
-cw_caout  ca_out vss 25f
-cw_vcm    vcm    vss 60f
-cw_out    out    vss 25f
-cw_ina    ina    vss 15f
-cw_inb    inb    vss 15f
-
 .ends samsync

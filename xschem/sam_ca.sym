@@ -23,6 +23,9 @@ T {sens} 55 -85 0 1 0.15 0.15 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=ca_out dir=out}
 L 7 60 -60 80 -60 {}
 T {ca_out} 55 -65 0 1 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=amp_out dir=out}
+L 7 60 -40 80 -40 {}
+T {amp_out} 55 -45 0 1 0.15 0.15 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=vcm_ca dir=in}
 L 7 -80 -120 -60 -120 {}
 T {vcm_ca} -55 -125 0 0 0.15 0.15 {}

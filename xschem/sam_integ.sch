@@ -11,24 +11,25 @@ C {ipin.sym} 40 -640 0 0 {name=p3 lab=ina}
 C {ipin.sym} 40 -620 0 0 {name=p4 lab=inb}
 C {ipin.sym} 40 -600 0 0 {name=p5 lab=vcm}
 C {opin.sym} 40 -580 0 0 {name=p6 lab=out}
+C {opin.sym} 160 -580 0 0 {name=p11 lab=amp_out}
 C {ipin.sym} 40 -560 0 0 {name=p7 lab=ib}
 C {ipin.sym} 40 -540 0 0 {name=p8 lab=cal}
 C {ipin.sym} 40 -520 0 0 {name=p9 lab=int_rst}
 C {ipin.sym} 40 -500 0 0 {name=p10 lab=en}
 T {cal high opens both Rint, int_rst high shorts both Cint} 300 -700 0 0 0.2 0.2 {}
 T {input inverters} 300 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MCALB L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MCALINVP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 1 {name=l1 lab=cal_b}
 C {lab_pin.sym} 280 -560 0 1 {name=l2 lab=cal}
 C {lab_pin.sym} 320 -590 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 -560 0 1 {name=l4 lab=vdd}
 T {minimum inverter, gate loads only} 340 -570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=MCALBN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=MCALINVN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -490 0 1 {name=l5 lab=cal_b}
 C {lab_pin.sym} 280 -460 0 1 {name=l6 lab=cal}
 C {lab_pin.sym} 320 -430 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 -460 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -560 0 0 {name=MCALBUF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -560 0 0 {name=MCALBUFP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -530 0 1 {name=l9 lab=cal_buf}
 C {lab_pin.sym} 440 -560 0 1 {name=l10 lab=cal_b}
 C {lab_pin.sym} 480 -590 0 1 {name=l11 lab=vdd}
@@ -38,17 +39,17 @@ C {lab_pin.sym} 480 -490 0 1 {name=l13 lab=cal_buf}
 C {lab_pin.sym} 440 -460 0 1 {name=l14 lab=cal_b}
 C {lab_pin.sym} 480 -430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 480 -460 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -560 0 0 {name=MRSTB L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -560 0 0 {name=MRSTINVP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -530 0 1 {name=l17 lab=rst_b}
 C {lab_pin.sym} 600 -560 0 1 {name=l18 lab=int_rst}
 C {lab_pin.sym} 640 -590 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 640 -560 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -460 0 0 {name=MRSTBN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -460 0 0 {name=MRSTINVN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -490 0 1 {name=l21 lab=rst_b}
 C {lab_pin.sym} 600 -460 0 1 {name=l22 lab=int_rst}
 C {lab_pin.sym} 640 -430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 640 -460 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -560 0 0 {name=MRSTBUF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -560 0 0 {name=MRSTBUFP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -530 0 1 {name=l25 lab=rst_buf}
 C {lab_pin.sym} 760 -560 0 1 {name=l26 lab=rst_b}
 C {lab_pin.sym} 800 -590 0 1 {name=l27 lab=vdd}
@@ -64,7 +65,7 @@ C {lab_pin.sym} 1280 -550 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1280 -530 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1120 -550 0 1 {name=l35 lab=nb}
 C {lab_pin.sym} 1120 -530 0 1 {name=l36 lab=na}
-C {lab_pin.sym} 1280 -510 0 1 {name=l37 lab=out}
+C {lab_pin.sym} 1280 -510 0 1 {name=l37 lab=amp_out}
 C {lab_pin.sym} 1120 -510 0 1 {name=l38 lab=ib}
 C {lab_pin.sym} 1120 -490 0 1 {name=l39 lab=en}
 T {cc 6p, rc 3k: unity feedback into 10 pF plus comparator at 55 deg} 1100 -420 0 0 0.15 0.15 {}

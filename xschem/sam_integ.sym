@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -20 {}
+L 4 80 -20 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -20 {}
 T {@symname} -60 105 0 0 0.25 0.25 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
@@ -31,6 +31,9 @@ T {vcm} -75 74 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
 L 7 80 0 100 0 {}
 T {out} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=amp_out dir=out}
+L 7 80 100 100 100 {}
+T {amp_out} 75 94 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=ib dir=in}
 L 7 80 20 100 20 {}
 T {ib} 75 14 0 1 0.2 0.2 {}

@@ -267,23 +267,3 @@ C {lab_pin.sym} 180 700 0 0 {name=l167 lab=en}
 C {lab_pin.sym} 220 670 0 1 {name=l168 lab=vdd}
 C {lab_pin.sym} 220 700 0 1 {name=l169 lab=vdd}
 T {off clamp} 160 745 0 0 0.2 0.2 {}
-C {capa.sym} 460 700 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 670 0 1 {name=l170 lab=x}
-C {lab_pin.sym} 460 730 0 1 {name=l171 lab=vss}
-T {wire-load estimate, x 30 um} 420 745 0 0 0.2 0.2 {}
-C {capa.sym} 720 700 0 0 {name=C3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 670 0 1 {name=l172 lab=y}
-C {lab_pin.sym} 720 730 0 1 {name=l173 lab=vss}
-T {wire-load estimate, y 30 um} 680 745 0 0 0.2 0.2 {}
-C {capa.sym} 980 700 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 980 670 0 1 {name=l174 lab=out}
-C {lab_pin.sym} 980 730 0 1 {name=l175 lab=vss}
-T {wire-load estimate, out 50 um} 940 745 0 0 0.2 0.2 {}
-C {capa.sym} 1240 700 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 670 0 1 {name=l176 lab=n1}
-C {lab_pin.sym} 1240 730 0 1 {name=l177 lab=vss}
-T {wire-load estimate, n1 30 um} 1200 745 0 0 0.2 0.2 {}
-C {capa.sym} 1500 700 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 670 0 1 {name=l178 lab=n2}
-C {lab_pin.sym} 1500 730 0 1 {name=l179 lab=vss}
-T {wire-load estimate, n2 30 um} 1460 745 0 0 0.2 0.2 {}
