@@ -12,7 +12,8 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl logic test pytest signoff transfer clean
+.PHONY: all netlist rtl logic test pytest signoff transfer clean records crossings long-windows \
+        trim-step residual-seeds
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic
@@ -77,6 +78,35 @@ signoff: netlist rtl
 transfer: netlist rtl
 	signoff sim signoff/samsync.toml transfer --corner tt | tee build/transfer.log
 	$(PYTHON) scripts/plot_transfer.py build/signoff/samsync.sim.transfer/spec/transfer/tt doc/transfer.png
+
+# ------------------------------------------------------------------
+# Records, outside CI
+# ------------------------------------------------------------------
+# Each target runs once and leaves its log in build/records. The results
+# are kept in doc/records.rst and doc/crossings.rst with the run that
+# made them.
+RECORDS    := records/records.toml
+CROSSINGS  := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
+JOBS       ?= 4
+
+records: crossings long-windows trim-step residual-seeds
+
+crossings: netlist rtl
+	@mkdir -p build/records
+	for bench in startup stability psrr exc demod integ_null comparator; do \
+	    signoff sim $(RECORDS) $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	        --out build/records/crossings/$$bench | tee build/records/crossings_$$bench.log; \
+	done
+
+long-windows: netlist rtl
+	@mkdir -p build/records
+	signoff sim $(RECORDS) long_windows --corner slow_cold --out build/records/long_windows \
+	    | tee build/records/long_windows.log
+
+residual-seeds: netlist rtl
+	@mkdir -p build/records
+	signoff sim signoff/samsync.toml channel --corner slow_cold --samples 30 -j $(JOBS) \
+	    --out build/records/residual_seeds | tee build/records/residual_seeds.log
 
 clean:
 	rm -rf build

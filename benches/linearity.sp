@@ -20,7 +20,7 @@ xsensor exp exn sens c1 c2 c3 c4 c5 c6 sensor6
 set num_threads=1
 save v(xdut.xanalog.xinteg.x1.tail) v(xdut.xanalog.xinteg.na) v(xdut.xanalog.xinteg.nb) v(xdut.ca_out) v(xdut.xanalog.vcm_ca)
 save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd)
-save v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.strobe)
 tran 10n 606u
 
 * integrator op-amp at x = -1 and x = +1
@@ -65,6 +65,7 @@ let segments = (v(c1) + v(c2) + v(c3) + v(c4) + v(c5) + v(c6)) / vsupply
 let power = -v(vdd) * i(vdd)
 let code = (32 * v(xdut.trim5) + 16 * v(xdut.trim4) + 8 * v(xdut.trim3) + 4 * v(xdut.trim2) + 2 * v(xdut.trim1) + v(xdut.trim0)) / vsupply
 let state = 0 * diff
-wrdata wave.dat diff cal_done rst_n segments state power code
+let strobe = v(xdut.strobe)
+wrdata wave.dat diff cal_done rst_n segments state power code strobe
 .endc
 .end

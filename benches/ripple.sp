@@ -26,13 +26,14 @@ xsensor exp exn sens c1 c2 c3 c4 sensor4
 .control
 set num_threads=1
 save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(gate1) v(gate2) i(bvdd)
-save v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.strobe)
 tran 10n 391u
 let diff = v(out) - v(vcm)
 let segments = (v(c1) + v(c2) + v(c3) + v(c4)) / vsupply
 let power = -v(vdd) * i(bvdd)
 let code = (32 * v(xdut.trim5) + 16 * v(xdut.trim4) + 8 * v(xdut.trim3) + 4 * v(xdut.trim2) + 2 * v(xdut.trim1) + v(xdut.trim0)) / vsupply
 let state = v(gate1) + 2 * v(gate2)
-wrdata wave.dat diff cal_done rst_n segments state power code
+let strobe = v(xdut.strobe)
+wrdata wave.dat diff cal_done rst_n segments state power code strobe
 .endc
 .end

@@ -9,21 +9,48 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, full_scale_v, nonlinearity_pct, read_wrdata, settled_value, windows
+from measure import (PERIOD, MeasureError, cycle_means, full_scale_v, nonlinearity_pct, read_wrdata,
+                     settled_value, windows)
 
-NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code"]
-UNIT_FF = 8.0
-SENSOR_FS_FF = 4000.0
+NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code", "strobe"]
+TRIAL_LENGTH = 16e-6
 SETTLE_SKIP = 4e-6
 SHORTEST_STEP = 10e-6
+SHORT_WINDOW = 65e-6
+SETTLED_TAUS = 7
+
+
+def rising_edges(time, value, level):
+    above = value > level
+    first = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    return [float(np.interp(level, value[i - 1:i + 1], time[i - 1:i + 1])) for i in first]
 
 
 def rising_edge(time, value, level, name):
-    above = np.flatnonzero(value > level)
-    if len(above) == 0 or above[0] == 0:
+    edges = rising_edges(time, value, level)
+    if not edges:
         raise MeasureError(f"{name} never rises")
-    first = above[0]
-    return float(np.interp(level, value[first - 1:first + 1], time[first - 1:first + 1]))
+    return edges[0]
+
+
+def offset_before_trim(time, wave, level, release, done, tau, full_scale):
+    """Offset at code 32 in operation, from the residues of the first two trials.
+
+    Each trial integrates for TRIAL_LENGTH with both Rint open, so its residue is the
+    lossy output times TRIAL_LENGTH / (Rint Cint). The half unit, on during calibration
+    only, moves a trial by half a code, which the slope between the two trials gives.
+    """
+    strobes = [t for t in rising_edges(time, wave["strobe"], level) if release < t < done]
+    if len(strobes) < 2:
+        raise MeasureError(f"{len(strobes)} strobes in the search; two are needed")
+    before = [t - 5e-9 for t in strobes[:2]]
+    residue = np.interp(before, time, wave["diff"])
+    code = np.rint(np.interp(before, time, wave["code"]))
+    if code[0] != 32 or code[1] == code[0]:
+        raise MeasureError(f"first trials at codes {code[0]:.0f} and {code[1]:.0f}")
+    slope = (residue[1] - residue[0]) / (code[1] - code[0])
+    operating = residue[0] + 0.5 * slope
+    return 100.0 * operating * tau / TRIAL_LENGTH / full_scale
 
 
 def settled_points(time, wave, segment_count, done):
@@ -41,6 +68,33 @@ def settled_points(time, wave, segment_count, done):
     return points
 
 
+def window_check(time, wave, segment_count, done):
+    """Each level fitted to its first SHORT_WINDOW against the plain mean after 7 tau."""
+    rows = []
+    for k, start, stop in windows(time, wave["segments"], done):
+        fitted, tau = settled_value(time, wave["diff"], start + SETTLE_SKIP, start + SHORT_WINDOW)
+        if not np.isfinite(tau):
+            raise MeasureError(f"no settling found at {start * 1e6:.1f} us")
+        late = start + SETTLED_TAUS * tau
+        if stop - late < 5 * PERIOD:
+            raise MeasureError(f"window at {start * 1e6:.1f} us ends before 7 tau and five cycles")
+        _, means = cycle_means(time, wave["diff"], late, stop)
+        rows.append({"x": round(2.0 * k / segment_count - 1.0, 6), "fitted_v": float(fitted),
+                     "mean_v": float(means.mean()), "tau_us": tau * 1e6})
+    x = [r["x"] for r in rows]
+    fitted = [r["fitted_v"] for r in rows]
+    means = [r["mean_v"] for r in rows]
+    full_scale = full_scale_v(x, means)
+    errors = [100.0 * (f - m) / full_scale for f, m in zip(fitted, means)]
+    worst = int(np.argmax(np.abs(errors)))
+    return rows, {"full_scale_mv": 1e3 * full_scale,
+                  "fit_error_pct": errors[worst],
+                  "fit_error_x": x[worst],
+                  "nonlinearity_fitted_pct": nonlinearity_pct(x, fitted)[0],
+                  "nonlinearity_settled_pct": nonlinearity_pct(x, means)[0],
+                  "tau_max_us": max(r["tau_us"] for r in rows)}
+
+
 def power_mw(time, wave, start_us, stop_us):
     keep = (time >= start_us * 1e-6) & (time <= stop_us * 1e-6)
     if np.count_nonzero(keep) < 10:
@@ -55,7 +109,7 @@ def only(points, x, state=0):
     return found[0]
 
 
-def figures(mode, points, code, time, wave):
+def figures(mode, points, time, wave, level, release, done):
     quiet = [p for p in points if p["state"] == 0]
     x = [p["x"] for p in quiet]
     y = [p["out_v"] for p in quiet]
@@ -73,8 +127,12 @@ def figures(mode, points, code, time, wave):
             result[f"line_mv_x{tag}"] = 1e3 * (slope * p["x"] + offset)
     elif mode == "channel":
         zero = only(points, 0.0)
+        tau = only(points, 1.0)["tau_us"] * 1e-6
+        if not np.isfinite(tau):
+            raise MeasureError("the full-scale step shows no settling to take Rint Cint from")
         result["offset_pct"] = 100.0 * zero["out_v"] / full_scale
-        result["offset_before_pct"] = result["offset_pct"] - 100.0 * (code - 32) * UNIT_FF / SENSOR_FS_FF
+        result["offset_before_pct"] = offset_before_trim(time, wave, level, release, done, tau, full_scale)
+        result["rint_cint_us"] = tau * 1e6
         result["power_mw"] = power_mw(time, wave, zero["start_us"], zero["stop_us"])
     elif mode == "ripple":
         quiet_zero = only(points, 0.0)["out_v"]
@@ -86,7 +144,7 @@ def figures(mode, points, code, time, wave):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["transfer", "linearity", "channel", "ripple"])
+    parser.add_argument("mode", choices=["transfer", "linearity", "channel", "ripple", "windows"])
     parser.add_argument("--segments", type=int, required=True)
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -101,9 +159,13 @@ def main(argv=None):
     if not 0 <= code <= 63:
         raise MeasureError(f"trim code {code} out of range")
 
-    points = settled_points(time, wave, args.segments, done)
     result = {"cal_time_us": 1e6 * (done - release), "code": code}
-    result.update(figures(args.mode, points, code, time, wave))
+    if args.mode == "windows":
+        points, found = window_check(time, wave, args.segments, done)
+    else:
+        points = settled_points(time, wave, args.segments, done)
+        found = figures(args.mode, points, time, wave, args.vdd / 2, release, done)
+    result.update(found)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -18,9 +18,13 @@ VDD = 1.8
 TAU = 15.9e-6
 
 
-def record(path, steps, code=37, offset=0.0, gain=0.45, bow=0.0, ripple_shift=(0.0, 0.0), done=140e-6):
-    """steps: list of (start time, segments of 4, ripple state)."""
-    time = np.arange(0, steps[-1][0] + 90e-6, 10e-9)
+TRIALS = [(30e-6, 32, 0.004), (48e-6, 48, -0.0104)]
+
+
+def record(path, steps, code=37, offset=0.0, gain=0.45, bow=0.0, ripple_shift=(0.0, 0.0), done=140e-6,
+           trials=TRIALS, tail=90e-6):
+    """steps: list of (start time, segments of 4, ripple state); trials: (strobe time, code, residue)."""
+    time = np.arange(0, steps[-1][0] + tail, 10e-9)
     segments = np.zeros_like(time)
     state = np.zeros_like(time)
     diff = np.zeros_like(time)
@@ -36,12 +40,19 @@ def record(path, steps, code=37, offset=0.0, gain=0.45, bow=0.0, ripple_shift=(0
         diff[after] = target + (previous - target) * np.exp(-(time[after] - begin) / TAU)
         previous = target
     diff += 0.02 * np.sin(2 * np.pi * 500e3 * time)
+    bits = np.full_like(time, code)
+    strobe = np.zeros_like(time)
+    for number, (at, trial_code, residue) in enumerate(trials):
+        begin = trials[number - 1][0] if number else 12e-6
+        held = (time > begin) & (time <= at + 1e-6)
+        diff[held] = residue
+        bits[held] = trial_code
+        strobe[(time > at) & (time <= at + 1e-6)] = VDD
     rst_n = np.where(time > 10e-6, VDD, 0.0)
     cal_done = np.where(time > done, VDD, 0.0)
     power = np.full_like(time, 0.6e-3)
-    bits = np.full_like(time, code)
     columns = []
-    for wave in (diff, cal_done, rst_n, segments, state, power, bits):
+    for wave in (diff, cal_done, rst_n, segments, state, power, bits, strobe):
         columns += [time, wave]
     np.savetxt(path, np.column_stack(columns))
 
@@ -56,7 +67,9 @@ def test_channel_offset_power_and_time(tmp_path, capsys):
     record(tmp_path / "wave.dat", [(0, 2, 0), (240e-6, 4, 0)], code=37, offset=0.0009)
     got = run(tmp_path, "channel", capsys)
     assert got["offset_pct"] == pytest.approx(0.2, abs=0.005)
-    assert got["offset_before_pct"] == pytest.approx(0.2 - 5 * 0.2, abs=0.005)
+    # residue at code 32.5 in operation units: 0.004 - 0.5 * 0.0144 / 16, times Rint Cint / 16 us
+    assert got["offset_before_pct"] == pytest.approx(100 * 0.00355 * (15.9 / 16) / 0.45, rel=0.01)
+    assert got["rint_cint_us"] == pytest.approx(15.9, rel=0.01)
     assert got["full_scale_mv"] == pytest.approx(450, abs=0.1)
     assert got["power_mw"] == pytest.approx(0.6, rel=1e-3)
     assert got["cal_time_us"] == pytest.approx(130, abs=0.05)
@@ -90,6 +103,13 @@ def test_missing_and_garbled_records_fail(tmp_path):
         channel_post.main(["channel", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", "1.8"])
 
 
+@pytest.mark.parametrize("trials", [TRIALS[:1], [(30e-6, 16, 0.004), (48e-6, 24, -0.01)]])
+def test_a_search_that_does_not_start_at_mid_code_fails(tmp_path, trials):
+    record(tmp_path / "wave.dat", [(0, 2, 0), (240e-6, 4, 0)], trials=trials)
+    with pytest.raises(MeasureError):
+        channel_post.main(["channel", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", "1.8"])
+
+
 def test_a_calibration_that_never_ends_fails(tmp_path):
     record(tmp_path / "wave.dat", [(0, 2, 0), (240e-6, 4, 0)], done=1.0)
     with pytest.raises(MeasureError):
@@ -101,3 +121,26 @@ def test_the_command_exits_non_zero_on_failure(tmp_path):
                              "--segments", "4", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("error", [0.002, -0.002])
+def test_windows_compare_the_fit_with_the_late_mean(tmp_path, error):
+    # a step that comes after the first 65 us is missed by the fit and kept by the late mean
+    steps = [(0, 0, 0), (300e-6, 2, 0), (470e-6, 4, 0)]
+    record(tmp_path / "wave.dat", steps, gain=0.4, tail=160e-6)
+    time, wave = channel_post.read_wrdata(str(tmp_path / "wave.dat"), channel_post.NAMES)
+    wave["diff"] = wave["diff"] + np.where(time > 470e-6 + 70e-6, error, 0.0)
+    rows, found = channel_post.window_check(time, wave, 4, 140e-6)
+    assert [r["x"] for r in rows] == [-1, 0, 1]
+    assert found["fit_error_x"] == 1
+    # the late mean keeps about exp(-7) of the 0.2 V step, hence the tolerance
+    assert found["fit_error_pct"] == pytest.approx(-100 * error / (0.4 + error), abs=0.05)
+    assert found["full_scale_mv"] == pytest.approx(1e3 * (0.4 + error), abs=0.05)
+    assert found["tau_max_us"] == pytest.approx(15.9, rel=0.02)
+
+
+def test_windows_shorter_than_seven_tau_fail(tmp_path):
+    record(tmp_path / "wave.dat", [(0, 2, 0), (220e-6, 4, 0)])
+    time, wave = channel_post.read_wrdata(str(tmp_path / "wave.dat"), channel_post.NAMES)
+    with pytest.raises(MeasureError):
+        channel_post.window_check(time, wave, 4, 140e-6)
