@@ -37,7 +37,7 @@ let open_loop_gain_db = 20 * log10(abs((out_xp1 - out_xm1) / (diff_xp1 - diff_xm
 echo "open_loop_gain_db = $&open_loop_gain_db"
 
 * charge-amplifier output at its edges: extremes at x = -1, 0 and +1
-* against vcm_ca, and the steepest slope at x = +1 (its slew rate)
+* against vcm_ca
 let ca_dev = v(xdut.ca_out) - v(xdut.xanalog.vcm_ca)
 meas tran ca_hi_xm1 max ca_dev from=196u to=216u
 meas tran ca_lo_xm1 min ca_dev from=196u to=216u
@@ -47,17 +47,33 @@ meas tran ca_hi_xp1 max ca_dev from=586u to=606u
 meas tran ca_lo_xp1 min ca_dev from=586u to=606u
 meas tran ca_min_v min v(xdut.ca_out) from=196u to=606u
 meas tran ca_max_v max v(xdut.ca_out) from=196u to=606u
+
+* slew rate: the steepest slope between 80 % and 20 % of the two edges at
+* 591 us and 592 us, x = +1, where the input edge has passed
 let ca_slope = abs(deriv(v(xdut.ca_out)))
-meas tran ca_slope_max max ca_slope from=586u to=606u
+meas tran ca_before avg v(xdut.ca_out) from=590.7u to=590.95u
+meas tran ca_after avg v(xdut.ca_out) from=591.7u to=591.95u
+let ca_l80 = ca_after + 0.8 * (ca_before - ca_after)
+let ca_l20 = ca_after + 0.2 * (ca_before - ca_after)
+meas tran ca_t80a when v(xdut.ca_out)=$&ca_l80 cross=1 td=591u
+meas tran ca_t20a when v(xdut.ca_out)=$&ca_l20 cross=1 td=591u
+meas tran ca_t20b when v(xdut.ca_out)=$&ca_l20 cross=1 td=592u
+meas tran ca_t80b when v(xdut.ca_out)=$&ca_l80 cross=1 td=592u
+meas tran ca_slope_a max ca_slope from=$&ca_t80a to=$&ca_t20a
+meas tran ca_slope_b max ca_slope from=$&ca_t20b to=$&ca_t80b
 let ca_excursion_x0_mv = 1e3 * max(abs(ca_hi_x0), abs(ca_lo_x0))
 let ca_excursion_fs_mv = 1e3 * max(max(abs(ca_hi_xm1), abs(ca_lo_xm1)), max(abs(ca_hi_xp1), abs(ca_lo_xp1)))
 let ca_floor_mv = 1e3 * ca_min_v
 let ca_ceiling_mv = 1e3 * (vsupply - ca_max_v)
-let ca_slew_v_per_us = 1e-6 * ca_slope_max
+let ca_slew_a_v_per_us = 1e-6 * ca_slope_a
+let ca_slew_b_v_per_us = 1e-6 * ca_slope_b
+let ca_slew_v_per_us = min(ca_slew_a_v_per_us, ca_slew_b_v_per_us)
 echo "ca_excursion_x0_mv = $&ca_excursion_x0_mv"
 echo "ca_excursion_fs_mv = $&ca_excursion_fs_mv"
 echo "ca_floor_mv = $&ca_floor_mv"
 echo "ca_ceiling_mv = $&ca_ceiling_mv"
+echo "ca_slew_a_v_per_us = $&ca_slew_a_v_per_us"
+echo "ca_slew_b_v_per_us = $&ca_slew_b_v_per_us"
 echo "ca_slew_v_per_us = $&ca_slew_v_per_us"
 
 let diff = v(out) - v(vcm)

@@ -105,3 +105,71 @@ channel bench showed 0.40 % FS residual offset at tt on nominal devices. The str
 only the half cycle before the next reset, and vcm has a 22 kohm divider with 19.6 pF of
 decoupling, so both kicks decay while the integrator is held in reset. The residual at tt fell
 to 0.001 % FS.
+
+1.16 Sensor arms driven from the non-overlapping phases
+-------------------------------------------------------
+The sensor drivers took exp from one non-overlapping phase and exn from the other, so at every
+edge one arm moved 1.5 ns (fast_hot) to 4.1 ns (slow_cold) before the other. About 17 pC entered
+the summing node unbalanced, ca_out swung 0.29 V from its mean at x = 0, and the charge amplifier
+clipped near full scale (1.04 % FS nonlinearity at slow_cold, linearity bench). Both arms now come
+from one phase and its complement through four equal chains (NOR with cal, pre-driver, output
+inverter, poly series resistor), and the exc bench gives 0.08 ns or less of skew at every corner.
+
+1.17 Arm skew from the output stage's P and N strength
+------------------------------------------------------
+With matched phases and equal chains the arms were still 0.4 to 0.67 ns apart, with opposite signs
+on the two edges. One arm's edge comes from the output PMOS while the other's comes from the NMOS,
+and their strength ratio moves by about 35 % across the corners on a 5 ns edge. A strong output
+inverter followed by a 99 ohm poly resistor now sets the edge, so the driver's own resistance
+(15 to 29 ohm) is a small share of the RC.
+
+1.18 Leakage of wide short drivers when hot
+-------------------------------------------
+Output devices of 200 um at L 0.15 um drew 116 uA at fast_hot in the exc bench, because such a
+PMOS leaks 36 uA at 125 C. At L 0.18 um it leaks 0.24 uA, and the block draws 42 uA at fast_hot.
+
+1.19 m on the kit's poly resistor
+---------------------------------
+In some decks m=4 on sky130_fd_pr__res_high_po_5p73 was ignored and gave 328 ohm in place of
+82 ohm. The parallel units of the driver resistors are separate instances.
+
+1.20 Charge-amplifier slew capped by the output cascodes
+--------------------------------------------------------
+The cascodes of the op-amp's output stage had fixed gate bias, so the pull-down could pass only
+about 150 uA at slow_cold whatever its gate drive. In the channel at slow_cold ca_out fell at about
+15 V/us with the op-amp's inner nodes at the rail, against the plan's 40 V/us. Wider cascodes on a
+higher gate still left 25 to 29 V/us and cost 8 to 10 degrees of margin, so the cascodes were
+removed and the class-AB drivers drive the output directly.
+
+1.21 Output current spread by narrow replicas
+---------------------------------------------
+The class-AB replicas were narrower than the output fingers and were fed from ib rather than from
+the floating branch, so the quiescent output current spread from 13.5 uA (slow_cold) to 76 uA
+(fast_hot), and at fast_hot the integrator loop peaked above 0 dB near 85 MHz. Every output and
+floating device is now a whole number of its replica's finger, and the replica current is copied
+from the B mirror, so it tracks the floating branch.
+
+1.22 Replica headroom at 1.62 V and -40 C, again
+------------------------------------------------
+With two LVT diodes in each replica stack the feed devices kept only 0.10 to 0.15 V at slow_cold,
+the bias lines followed vdd and ca_psrr fell to 16 dB. The floating PMOS and its replica now sit
+in wells tied to their sources, which leaves the feed at least 0.17 V.
+
+1.23 Gain at fast_hot without the cascodes
+------------------------------------------
+A 0.35 um LVT pull-up had only 0.2 V of gate drive at fast_hot, which put the B mirror in triode
+and left 44 to 49 dB of open-loop gain. A 0.5 um pull-up and an 8/3 NMOS mirror give at least
+64.9 dB over the integrator's output range.
+
+1.24 More charge-amplifier current alone
+----------------------------------------
+Raising ib_ca to 15 to 20 uA with the first stage unchanged brought the input pair near triode at
+slow_cold, and its Cgd and the tail ripple coupled vdd into the soft vcm_ca node (ca_psrr 16 to
+22 dB). The loads and the B mirror were doubled in width, keeping B = 2.7, so the pair keeps
+0.19 V across it.
+
+1.25 Slew rate and phase margin of the charge amplifier
+-------------------------------------------------------
+With Cc = 1.2 pF and 19.9 uA the steepest fall of ca_out between 80 % and 20 % of a full-scale
+edge was 27 V/us at slow_cold, and Cc = 0.85 pF reached 37 V/us with only 58 degrees of margin.
+Cc = 1.0 pF with ib_ca raised to 23 uA (M13 of sam_bias 56/3) gives 43 V/us at 64 degrees.

@@ -7,7 +7,7 @@ E {}
 T {sam_bias.sch   beta-multiplier bias with start-up and enable} 20 -820 0 0 0.4 0.4 {}
 T {en low pulls pbias to vdd, nbias and startup to vss, and stops every current} 20 -780 0 0 0.25 0.25 {}
 T {M9 pulls pbias to vss until the copy M8 of the core current holds startup low} 20 -755 0 0 0.25 0.25 {}
-T {ib_ca and ib_int each source 10 uA at typical into a diode-connected NMOS} 20 -730 0 0 0.25 0.25 {}
+T {ib_ca sources about 23 uA and ib_int 10 uA at typical, each into a diode-connected NMOS} 20 -730 0 0 0.25 0.25 {}
 C {iopin.sym} 80 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 80 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} 80 -540 0 0 {name=p3 lab=en}
@@ -90,12 +90,12 @@ C {lab_pin.sym} 340 -80 0 0 {name=l49 lab=enb}
 C {lab_pin.sym} 380 -50 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 380 -80 0 1 {name=l51 lab=vss}
 T {pulls nbias to vss when disabled} 300 -30 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -80 0 0 {name=M13 L=3 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -80 0 0 {name=M13 L=3 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -50 0 1 {name=l52 lab=ib_ca}
 C {lab_pin.sym} 600 -80 0 0 {name=l53 lab=pbias}
 C {lab_pin.sym} 640 -110 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 640 -80 0 1 {name=l55 lab=vdd}
-T {twice M6: 10 uA, L 3 um for compliance} 560 -30 0 0 0.18 0.18 {}
+T {4.7 times M6: about 23 uA, so the charge amplifier slews at 40 V/us cold, L 3 um for compliance} 560 -30 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -80 0 0 {name=M14 L=3 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -50 0 1 {name=l56 lab=ib_int}
 C {lab_pin.sym} 860 -80 0 0 {name=l57 lab=pbias}

@@ -60,7 +60,7 @@ C {lab_pin.sym} 760 -460 0 1 {name=l30 lab=rst_b}
 C {lab_pin.sym} 800 -430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 800 -460 0 1 {name=l32 lab=vss}
 T {op-amp, integrator compensation} 1100 -640 0 0 0.2 0.2 {}
-C {sam_opamp.sym} 1200 -520 0 0 {name=x1 cc=6p rc=3k}
+C {sam_opamp.sym} 1200 -520 0 0 {name=x1 cc=7p rc=2k}
 C {lab_pin.sym} 1280 -550 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1280 -530 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1120 -550 0 1 {name=l35 lab=nb}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1120 -530 0 1 {name=l36 lab=na}
 C {lab_pin.sym} 1280 -510 0 1 {name=l37 lab=amp_out}
 C {lab_pin.sym} 1120 -510 0 1 {name=l38 lab=ib}
 C {lab_pin.sym} 1120 -490 0 1 {name=l39 lab=en}
-T {cc 6p, rc 3k: unity feedback into 10 pF plus comparator at 55 deg} 1100 -420 0 0 0.15 0.15 {}
+T {cc 7p and rc 2k for unity feedback into 10 pF plus comparator, zero above crossover} 1100 -420 0 0 0.15 0.15 {}
 T {feedback side, na to out} 300 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -240 0 0 {name=RINA W=0.35 L=1275 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -270 0 1 {name=l40 lab=ina}
