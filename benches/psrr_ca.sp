@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * Only sam_ca is drawn, so its neighbours are bench parts here. ib is a
 * bench current at each corner equal to sam_bias's output (startup bench:
-* 7.12 uA at slow_cold, 9.95 uA at tt, 14.85 uA at fast_hot, told apart by
+* 15.91 uA at slow_cold, 22.56 uA at tt, 34.08 uA at fast_hot, told apart by
 * their supplies). vcm_ca comes from the rippling VDD through sam_vcm's
 * divider and filter values, so the reference's ripple path stays in.
 * The sensor and cal-pair drive levels are quiet, as in the channel's
@@ -12,7 +12,7 @@
 .param supply_ac = 1
 .param probe_v   = 0
 .param probe_i   = 0
-.param ib_corner = {vdd < 1.7 ? 7.12u : vdd < 1.9 ? 9.95u : 14.85u}
+.param ib_corner = {vdd < 1.7 ? 15.91u : vdd < 1.9 ? 22.56u : 34.08u}
 
 vdd      vdd       0  dc {vdd} ac {supply_ac}
 vhi      drive_hi  0  {vdd}
@@ -46,8 +46,8 @@ xrf1    f1 vcm 0 sky130_fd_pr__res_high_po_0p35 L=1000
 xrf2    f2 f1 0 sky130_fd_pr__res_high_po_0p35 L=1000
 xrf3    f3 f2 0 sky130_fd_pr__res_high_po_0p35 L=1000
 xrf4    vcm_ca f3 0 sky130_fd_pr__res_high_po_0p35 L=1000
-xmcap   0 vcm_ca 0 0 sky130_fd_pr__nfet_01v8_lvt L=10 W=64 nf=8
-+       ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.0045 nrs=0.0045
+xmcap   0 vcm_ca 0 0 sky130_fd_pr__nfet_01v8_lvt L=20 W=128 nf=8
++       ad=18.56 as=23.2 pd=130.32 ps=162.9 nrd=0.00227 nrs=0.00227
 
 * summing node: sensor arms at x = 0 behind 50 ohm, node parasitic, cal pair
 csp     sens sp 10p

@@ -50,12 +50,12 @@ C {lab_pin.sym} 360 -350 0 0 {name=l18 lab=filter3}
 C {lab_pin.sym} 360 -290 0 0 {name=l19 lab=vcm_ca}
 C {lab_pin.sym} 340 -320 0 0 {name=l20 lab=vss}
 T {Rf, one of four 1 MOhm segments} 300 -270 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -320 0 0 {name=M1 L=10 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -320 0 0 {name=M1 L=20 W=128 nf=8 mult=1 ad=18.56 as=23.2 pd=130.32 ps=162.9 nrd=0.00227 nrs=0.00227 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 -350 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 600 -320 0 0 {name=l22 lab=vcm_ca}
 C {lab_pin.sym} 640 -290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 640 -320 0 1 {name=l24 lab=vss}
-T {MOS capacitor, LVT stays inverted at 0.81 V} 560 -270 0 0 0.18 0.18 {}
+T {MOS capacitor, about 20 pF: holds the CA input pair's gate coupling of the supply ripple, LVT stays inverted at 0.81 V} 560 -270 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -320 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 -350 0 1 {name=l25 lab=vcm}
 C {lab_pin.sym} 860 -320 0 0 {name=l26 lab=settle_on}
