@@ -170,6 +170,10 @@ slow_cold, and its Cgd and the tail ripple coupled vdd into the soft vcm_ca node
 
 1.25 Slew rate and phase margin of the charge amplifier
 -------------------------------------------------------
-With Cc = 1.2 pF and 19.9 uA the steepest fall of ca_out between 80 % and 20 % of a full-scale
-edge was 27 V/us at slow_cold, and Cc = 0.85 pF reached 37 V/us with only 58 degrees of margin.
-Cc = 1.0 pF with ib_ca raised to 23 uA (M13 of sam_bias 56/3) gives 43 V/us at 64 degrees.
+With ib_ca at 19.9 uA the steepest fall of ca_out between 80 % and 20 % of a full-scale edge was
+below 40 V/us at slow_cold. Lowering Cc to 1.0 pF barely moved it (43 V/us with ib_ca at 23 uA),
+because the output stage, not the Miller current, sets the fall, and it cost margin where the
+bias current is highest against the smallest Cc: at the crossing of ss transistors with low
+resistors and capacitors (ss_rc_low_cold) the margin fell to 55.2 degrees. ib_ca is now 23 uA
+(M13 of sam_bias 56/3) with Cc = 1.2 pF, which gives 41.7 V/us at slow_cold and 69 degrees, and
+64.7 degrees at that crossing.
