@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl logic test pytest signoff transfer clean records crossings long-windows \
+.PHONY: all netlist rtl logic layout test pytest signoff transfer clean records crossings long-windows \
         trim-step residual-seeds
 .DELETE_ON_ERROR:
 
@@ -40,6 +40,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	grep -q '^\.ends' $@
 
 # ------------------------------------------------------------------
+# Drawn charge amplifier
+# ------------------------------------------------------------------
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/layout/sam_ca.gds
+
+build/layout/sam_ca.gds: layout/sam_ca.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/sam_ca.log 2>&1
+	test -s $@
+
+doc/sam_ca_layout.png: build/layout/sam_ca.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# ------------------------------------------------------------------
 # Calibration logic
 # ------------------------------------------------------------------
 # sam_ctrl.vvp is what the channel benches load through d_cosim
@@ -65,7 +83,7 @@ test: pytest logic signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \

@@ -39,21 +39,10 @@ cw_out    out    vss 25f
 cw_ina    ina    vss 15f
 cw_inb    inb    vss 15f
 
-* Wire-load estimates inside cells that are simulated as schematics. They
-* reach inner nets by instance path, so the drawn cells hold kit devices
-* only and lose these lines once their extraction is simulated.
-cw_ca_sens     sens           vss 40f
-cw_ca_out      ca_out         vss 20f
-cw_ca_vddf     xca.vddf       vss 20f
-cw_ca_plate5   xca.plate5     vss 8f
-cw_ca_plate4   xca.plate4     vss 5f
-cw_ca_plateh   xca.plate_h    vss 8f
-cw_ca_rstmid   xca.rst_mid    vss 2f
-cw_ca_amp      ca_amp         vss 5f
-cw_ca_x        xca.x1.x       vss 3f
-cw_ca_y        xca.x1.y       vss 3f
-cw_ca_n1       xca.x1.n1      vss 3f
-cw_ca_n2       xca.x1.n2      vss 3f
+* Wire-load estimates inside the integrator's op-amp, which is simulated
+* as a schematic. They reach its inner nets by instance path, so the cell
+* holds kit devices only. The drawn charge amplifier brings its own wiring
+* in its extraction.
 cw_int_amp     int_amp        vss 5f
 cw_int_x       xinteg.x1.x    vss 3f
 cw_int_y       xinteg.x1.y    vss 3f
