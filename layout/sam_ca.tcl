@@ -78,9 +78,9 @@ proc finger {device w l} {
     return [kit_cell $name sky130_fd_pr__$device [list w $w l $l nf 1]]
 }
 
-proc place {top cell x y} {
+proc place {top cell x y {orient 0}} {
     load $top
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
 }
 
 # ------------------------------------------------------------------------------
@@ -414,7 +414,7 @@ ring_tie out_n [expr {$y - 0.25}]
 # ------------------------------------------------------------------
 # Compensation Cc and Rc
 # ------------------------------------------------------------------
-set cc [kit_cell cap_c1p0 sky130_fd_pr__cap_mim_m3_1 {w 22.36 l 22.36}]
+set cc [kit_cell cap_cc sky130_fd_pr__cap_mim_m3_1 {w 24.495 l 24.495}]
 lassign [dict get $ring $cc] fx1 fy1 fx2 fy2
 set cc_x -6.0
 set cc_y [expr {$cursor + 2.0 - $fy1}]
@@ -425,12 +425,13 @@ rect m3 [expr {$plate_left - 1.2}] [expr {$cc_y - 0.5}] $plate_left [expr {$cc_y
 v2 [expr {$plate_left - 0.7}] $cc_y
 dict lappend bus out [list m2 $cc_y [expr {$plate_left - 0.7}] [expr {$plate_left - 0.7}]]
 
-set rc [kit_cell res_rc sky130_fd_pr__res_high_po_0p69 {w 0.69 l 20.11}]
+set rc_l 15.87
+set rc [kit_cell res_rc sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $rc_l]]
 lassign [dict get $ring $rc] gx1 gy1 gx2 gy2
 set rc_x [expr {$cc_x + $fx2 + 4.0 - $gx1}]
 place $amp $rc $rc_x $cc_y
 load $amp
-set pad [expr {20.11 / 2.0 + 1.0}]
+set pad [expr {$rc_l / 2.0 + 1.0}]
 v123 $rc_x [expr {$cc_y + $pad}]
 set over [expr {$cc_y + $fy2 + 1.2}]
 vwire m4 $rc_x [expr {$cc_y + $pad}] $over 0.6
@@ -576,7 +577,7 @@ for {set r 0} {$r < 14} {incr r} {
 for {set c 1} {$c < 9} {incr c} {
     vwire m4 [expr {[unit_x $c] - 0.73}] [unit_y 1] [unit_y 12] 1.0
 }
-hwire m4 $mid [expr {[lindex $cf_left 0] - 8.0}] [expr {$ring_right + 12.0}] 0.6
+hwire m4 $mid [expr {[lindex $cf_left 1] + 13.17}] [expr {[lindex $cf_right 0] - 13.17}] 0.6
 
 # Whole rows: bottom plates bridged in metal 3, leaving on the left in metal 2
 set left_channel [dict create plate_h 180.5 plate5 182.0 plate4 183.5]
@@ -649,22 +650,28 @@ v2 $x [expr {$mid + $ring_reach}]
 # Cf blocks
 # ------------------------------------------------------------------
 set ca_out_y [expr {$mid - 30.0}]
-foreach x [concat $cf_left $cf_right] {
-    foreach side {-1 1} {
-        place $top $cf_unit $x [expr {$mid + $side * $cf_pitch_y / 2.0}]
-    }
-    load $top
-    rect m4 [expr {$x - 8.0}] [expr {$mid - 1.1}] [expr {$x + 8.0}] [expr {$mid + 1.1}]
-    rect m3 [expr {$x - 5.0}] [expr {$mid - 0.8}] [expr {$x + 5.0}] [expr {$mid + 0.8}]
-    set bottom [expr {$mid - $cf_pitch_y / 2.0 - 12.7}]
-    rect m3 [expr {$x - 0.5}] [expr {$ca_out_y - 0.25}] [expr {$x + 0.5}] $bottom
-    v2 $x $ca_out_y
-}
+set strip 13.17
 foreach pair [list $cf_left $cf_right] {
     lassign $pair x1 x2
     foreach side {-1 1} {
         set y [expr {$mid + $side * $cf_pitch_y / 2.0}]
+        place $top $cf_unit $x1 $y h
+        place $top $cf_unit $x2 $y
+    }
+    load $top
+    rect m4 [expr {$x1 - 8.0}] [expr {$mid - 1.1}] [expr {$x2 + 8.0}] [expr {$mid + 1.1}]
+    foreach x [list [expr {$x1 - $strip}] [expr {$x2 + $strip}]] {
+        vwire m4 $x [expr {$mid - 1.0}] [expr {$mid + 1.0}] 0.48
+    }
+    foreach side {-1 1} {
+        set y [expr {$mid + $side * $cf_pitch_y / 2.0}]
         rect m3 [expr {$x1 + 13.4}] [expr {$y - 5.0}] [expr {$x2 - 13.4}] [expr {$y + 5.0}]
+    }
+    set bottom [expr {$mid - $cf_pitch_y / 2.0 - 12.0}]
+    foreach x [list $x1 $x2] {
+        vwire m4 $x $ca_out_y $bottom 0.6
+        v3 $x $ca_out_y
+        v2 $x $ca_out_y
     }
 }
 hwire m2 $ca_out_y [expr {[lindex $cf_left 0] - 0.5}] [expr {$ring_right + 12.0}] 0.5
@@ -903,7 +910,8 @@ load $top
 set r2_end [expr {30.0 / 2.0 + 1.0}]
 
 # sens to both resistors
-hwire m4 $mid [expr {[amp_pin inn] - 0.3}] [expr {$r2_x + 0.3}] 0.6
+hwire m4 $mid [expr {[amp_pin inn] - 0.3}] [expr {[lindex $cf_left 0] - 13.17}] 0.6
+hwire m4 $mid [expr {[lindex $cf_right 1] + 13.17}] [expr {$r2_x + 0.3}] 0.6
 foreach x [list $rf_b $r2_x] y [list $rf_end_y [expr {$mid + $r2_end}]] {
     vwire m4 $x $y $mid 0.6
     v123 $x $y
