@@ -7,111 +7,168 @@
 * solver's own error rather than a 0.1 mV input.
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
-.param vref  = 0.9
-.param delta = 0
+.param shift = 0
+.param start = 0
 
 * ------------------------------------------------------------------
-* Supply, bias and references
+* Supply and controls
 * ------------------------------------------------------------------
-vdd     vdd      0  {vdd}
-xbias   vdd 0 vdd ib_ca ib_int                  sam_bias
-* A diode-connected LVT device stands in for the charge-amplifier op-amp's
-* ib input, which this bench does not hold.
-xload   ib_ca ib_ca 0 0  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2
-+       ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-vsettle settle_src  0  0
-rsettle settle_src  settle  1k
-xvcm    vdd 0 settle vcm vcm_ca                 sam_vcm
+vdd     vdd         0  {vdd}
+vhigh   high        0  {vdd}
+vlow    low         0  0
+ren     high        en       1k
+rsettle low         settle   1k
+rcal    low         cal      1k
+rrst    low         int_rst  1k
+vin     in_src      0  {vdd / 2 + shift}
+rin     in_src      ina      1k
+cvcm    vcm         0  10p
+cout    out         0  10p
 
 * ------------------------------------------------------------------
-* Integrator output
+* Bias, references and the integrator, held lossy
 * ------------------------------------------------------------------
-* The integrator op-amp as a follower with its own compensation drives OUT
-* with 10 pF.
-vsrc    src      0  pwl(0 {vref + delta} 1 {vref + delta})
-rsrc    src      drive  1k
-xfollow vdd 0 drive out out ib_int vdd          sam_opamp  cc=6p rc=3k
-cout    out      0  10p
+* OUT moves by -Rint/Rin times the step at ina. The neighbours take no
+* mismatch draw, so that a mismatch sample holds the comparator's own
+* offset. Some slow_cold draws of the integrator oscillate near 31 MHz in
+* the lossy state, and would void the trip point of that sample.
+xnext   vdd en settle ina vcm out cal int_rst         neighbours
+
+.subckt neighbours vdd en settle ina vcm out cal int_rst
+.param MC_MM_SWITCH=0
+xbias   vdd 0 en ib_ca ib_int                          sam_bias
+* ib_ca load, the input device of the charge amplifier's op-amp
+xcaib   ib_ca ib_ca 0 0  sky130_fd_pr__nfet_01v8  w=10 l=1 nf=2
++       ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+xvcm    vdd 0 settle vcm vcm_ca                        sam_vcm
+xinteg  vdd 0 ina vcm vcm out out ib_int cal int_rst en  sam_integ
+.ends neighbours
 
 * ------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------
 * One strobe every 18 us, 1 us wide, as in each calibration trial
 vstrobe strobe_src  0  pulse(0 {vdd} 1u 5n 5n 995n 18u)
-rstrobe strobe_src  strobe  50
-xcomp   vdd 0 out vcm strobe cmp                sam_comp
+rstrobe strobe_src  strobe   50
+xcomp   vdd 0 out vcm strobe cmp                       sam_comp
+.ic v(cmp)={start}
+
+* wire-load estimates inside the comparator, simulated as a schematic
+cw_latm   xcomp.latm   0  10f
+cw_latp   xcomp.latp   0  10f
+cw_clock  xcomp.clock  0  20f
 
 .control
 set num_threads=1
-save cmp strobe vdd out vcm drive
+save out vcm cmp strobe vdd i(vdd)
 
-* Quiet levels
+* ------------------------------------------------------------------
+* Source offset for a given OUT - VCM
+* ------------------------------------------------------------------
 op
-let quiet = v(vcm)
-let offset = v(out) - v(drive)
-let centre = quiet - offset
-set centre = "$&centre"
-echo "vcm_v = $&quiet"
-alterparam vref = $centre
+let gap = v(out) - v(vcm)
+set gap_zero = "$&gap"
+alterparam shift = 1e-3
 reset
+op
+let slope = (v(out) - v(vcm) - $gap_zero) / 1e-3
+let centre = -$gap_zero / slope
+set slope = "$&slope"
+set centre = "$&centre"
 
+* ------------------------------------------------------------------
 * Trip point by bisection
+* ------------------------------------------------------------------
 * Two strobes per run and the second decides, so each decision carries the
-* kickback memory of an earlier one.
-set low = -0.5e-3
-set high = 0.5e-3
-repeat 9
+* kickback memory of an earlier one. The figure is OUT - VCM as sampled
+* just before the deciding strobe, not the value set at the source. The
+* runs take a 20 ns step ceiling, because the decision takes its own fine
+* steps. Against a 1 ns ceiling the trip point moved by less than 0.01 uV.
+set low = -0.75e-3
+set high = 0.75e-3
+set gap_low = $low
+set gap_high = $high
+repeat 10
   let middle = ($low + $high) / 2
   set middle = "$&middle"
-  alterparam delta = $middle
+  let source = $centre + $middle / $slope
+  set source = "$&source"
+  alterparam shift = $source
   reset
-  tran 1n 20.5u
+  tran 20n 19.5u
+  let window = (time gt 18.9u) * (time lt 18.99u)
+  let gap = mean((v(out) - v(vcm)) * window) / mean(window)
+  set gap = "$&gap"
   let decision = v(cmp)[length(v(cmp)) - 1]
   let threshold = v(vdd)[0] / 2
   if decision gt threshold
     set high = $middle
+    set gap_high = $gap
   else
     set low = $middle
+    set gap_low = $gap
   end
 end
-let trip = ($low + $high) / 2 * 1e3
-echo "trip_offset_mv = $&trip"
+let trip = ($gap_low + $gap_high) / 2
+set trip = "$&trip"
+let trip_offset_mv = $trip * 1e3
+echo "trip_offset_mv = $&trip_offset_mv"
 
-* Decision time
-* The input is -A at the first strobe, +A at the second and -A at the third.
-let minus = $centre - 1e-3
-let plus = $centre + 1e-3
-alter @vsrc[pwl] = [ 0 $&minus 5u $&minus 5.01u $&plus 23u $&plus 23.01u $&minus ]
-tran 1n 38.5u
+* ------------------------------------------------------------------
+* Decision time, kickback and supply charge
+* ------------------------------------------------------------------
+* A single strobe with 0.1 mV beyond the trip point, against the state held
+* in the latch, so cmp must change.
+let source = $centre + ($trip + 1e-4) / $slope
+set source = "$&source"
+alterparam shift = $source
+alterparam start = 0
+reset
+tran 1n 3.2u
 let threshold = v(vdd)[0] / 2
-meas tran strobe_rise_large when v(strobe)=$&threshold rise=2
-meas tran cmp_rise_large when v(cmp)=$&threshold rise=1 td=18.5u
-meas tran strobe_fall_large when v(strobe)=$&threshold rise=3
-meas tran cmp_fall_large when v(cmp)=$&threshold fall=1 td=36.5u
-let rising = (cmp_rise_large - strobe_rise_large) * 1e9
-let falling = (cmp_fall_large - strobe_fall_large) * 1e9
-let slower = rising
-if falling gt rising
-  let slower = falling
+meas tran rise_strobe when v(strobe)=$&threshold rise=1
+meas tran rise_cmp when v(cmp)=$&threshold rise=1
+let decide_rise_ns = (rise_cmp - rise_strobe) * 1e9
+* kickback on vcm, and its residue where the integrator leaves reset
+meas tran vcm_quiet find v(vcm) at=0.95u
+meas tran vcm_low min v(vcm) from=1u to=3u
+meas tran vcm_high max v(vcm) from=1u to=3u
+meas tran vcm_release find v(vcm) at=3u
+* strobe charge, spread over the 18 us trial
+meas tran supply_quiet find i(vdd) at=0.95u
+meas tran supply_charge integ i(vdd) from=0.95u to=3.2u
+let kick_down = (vcm_quiet - vcm_low) * 1e3
+let kick_up = (vcm_high - vcm_quiet) * 1e3
+let vcm_kick_mv = kick_down
+if kick_up gt kick_down
+  let vcm_kick_mv = kick_up
 end
-echo "decide_ns = $&slower"
+let vcm_release_uv = (vcm_release - vcm_quiet) * 1e6
+let strobe_pc = -(supply_charge - supply_quiet * 2.25u) * 1e12
+let comp_avg_ua = strobe_pc / 18
+echo "vcm_kick_mv = $&vcm_kick_mv"
+echo "vcm_release_uv = $&vcm_release_uv"
+echo "comp_avg_ua = $&comp_avg_ua"
+set decide_rise = "$&decide_rise_ns"
+let full = v(vdd)[0]
+set full = "$&full"
 
-let minus = $centre - 1e-4
-let plus = $centre + 1e-4
-alter @vsrc[pwl] = [ 0 $&minus 5u $&minus 5.01u $&plus 23u $&plus 23.01u $&minus ]
-tran 1n 38.5u
+let source = $centre + ($trip - 1e-4) / $slope
+set source = "$&source"
+alterparam shift = $source
+alterparam start = $full
+reset
+tran 1n 1.5u
 let threshold = v(vdd)[0] / 2
-meas tran strobe_rise_small when v(strobe)=$&threshold rise=2
-meas tran cmp_rise_small when v(cmp)=$&threshold rise=1 td=18.5u
-meas tran strobe_fall_small when v(strobe)=$&threshold rise=3
-meas tran cmp_fall_small when v(cmp)=$&threshold fall=1 td=36.5u
-let rising = (cmp_rise_small - strobe_rise_small) * 1e9
-let falling = (cmp_fall_small - strobe_fall_small) * 1e9
-let slower = rising
-if falling gt rising
-  let slower = falling
+meas tran fall_strobe when v(strobe)=$&threshold rise=1
+meas tran fall_cmp when v(cmp)=$&threshold fall=1
+let decide_fall_ns = (fall_cmp - fall_strobe) * 1e9
+
+let decide_100uv_ns = $decide_rise
+if decide_fall_ns gt $decide_rise
+  let decide_100uv_ns = decide_fall_ns
 end
-echo "decide_100uv_ns = $&slower"
+echo "decide_100uv_ns = $&decide_100uv_ns"
 .endc
 
 .end
