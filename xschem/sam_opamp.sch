@@ -8,6 +8,7 @@ T {sam_opamp.sch   two-stage op-amp, symmetrical OTA and class-AB output} 20 -10
 T {Output drains meet at out without cascodes, so slew current is set by the gate drive alone} 20 -960 0 0 0.25 0.25 {}
 T {The replica stacks take their current from copies of the B mirror, so the quiescent current tracks B It} 20 -935 0 0 0.25 0.25 {}
 T {M22 and M24 sit in wells tied to their sources, which leaves M15 at least 0.17 V at 1.62 V and -40 C} 20 -910 0 0 0.25 0.25 {}
+T {Pair, load, mirror and sink sizes are instance parameters. Keep the defaults, because the drawn sam_ca uses them} 20 -885 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -870 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 40 -840 0 0 {name=p8 lab=vss}
 C {ipin.sym} 40 -810 0 0 {name=p9 lab=inp}
@@ -27,49 +28,49 @@ C {lab_pin.sym} 440 -700 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 480 -670 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 480 -700 0 1 {name=l8 lab=vss}
 T {tail at 1.5 ib, low Vdsat for 0.69 V input} 420 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -700 0 0 {name=M1 L=5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -700 0 0 {name=M1 L=pair_l W=pair_w nf=pair_nf mult=1 ad='int((pair_nf+1)/2)*pair_w/pair_nf*0.29' as='int((pair_nf+2)/2)*pair_w/pair_nf*0.29' pd='2*int((pair_nf+1)/2)*(pair_w/pair_nf+0.29)' ps='2*int((pair_nf+2)/2)*(pair_w/pair_nf+0.29)' nrd='0.29/pair_w' nrs='0.29/pair_w' sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -730 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 700 -700 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 740 -670 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 740 -700 0 1 {name=l12 lab=vss}
-T {W/L 24/5: 0.5 mV sigma} 680 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -700 0 0 {name=M2 L=5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pair_w/pair_l, 24/5 gives 0.5 mV sigma a device} 680 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -700 0 0 {name=M2 L=pair_l W=pair_w nf=pair_nf mult=1 ad='int((pair_nf+1)/2)*pair_w/pair_nf*0.29' as='int((pair_nf+2)/2)*pair_w/pair_nf*0.29' pd='2*int((pair_nf+1)/2)*(pair_w/pair_nf+0.29)' ps='2*int((pair_nf+2)/2)*(pair_w/pair_nf+0.29)' nrd='0.29/pair_w' nrs='0.29/pair_w' sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -730 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 960 -700 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1000 -670 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1000 -700 0 1 {name=l16 lab=vss}
 T {matched to M1} 940 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -700 0 0 {name=M3 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -700 0 0 {name=M3 L=load_l W=load_w nf=load_nf mult=1 ad='int((load_nf+1)/2)*load_w/load_nf*0.29' as='int((load_nf+2)/2)*load_w/load_nf*0.29' pd='2*int((load_nf+1)/2)*(load_w/load_nf+0.29)' ps='2*int((load_nf+2)/2)*(load_w/load_nf+0.29)' nrd='0.29/load_w' nrs='0.29/load_w' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -670 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 1220 -700 0 0 {name=l18 lab=n1}
 C {lab_pin.sym} 1260 -730 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1260 -700 0 1 {name=l20 lab=vdd}
-T {W/L 32/2: 0.8 mV sigma, keeps M1 saturated at 20 uA} 1200 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=M4 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {load_w/load_l, 32/2 gives 0.7 mV a device, lower W/L takes headroom from M1 at slow_cold} 1200 -655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=M4 L=load_l W=load_w nf=load_nf mult=1 ad='int((load_nf+1)/2)*load_w/load_nf*0.29' as='int((load_nf+2)/2)*load_w/load_nf*0.29' pd='2*int((load_nf+1)/2)*(load_w/load_nf+0.29)' ps='2*int((load_nf+2)/2)*(load_w/load_nf+0.29)' nrd='0.29/load_w' nrs='0.29/load_w' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -670 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 1480 -700 0 0 {name=l22 lab=n2}
 C {lab_pin.sym} 1520 -730 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 -700 0 1 {name=l24 lab=vdd}
 T {matched to M3} 1460 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M5 L=1.2 W=52 nf=8 mult=1 ad=7.54 as=9.425 pd=54.32 ps=67.9 nrd=0.00558 nrs=0.00558 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M5 L=mirror_l W=mirror_w nf=mirror_nf mult=1 ad='int((mirror_nf+1)/2)*mirror_w/mirror_nf*0.29' as='int((mirror_nf+2)/2)*mirror_w/mirror_nf*0.29' pd='2*int((mirror_nf+1)/2)*(mirror_w/mirror_nf+0.29)' ps='2*int((mirror_nf+2)/2)*(mirror_w/mirror_nf+0.29)' nrd='0.29/mirror_w' nrs='0.29/mirror_w' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l25 lab=n3}
 C {lab_pin.sym} 180 -500 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 220 -530 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 -500 0 1 {name=l28 lab=vdd}
-T {B = 2.7, same area as M3 for matching} 160 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M6 L=1.2 W=52 nf=8 mult=1 ad=7.54 as=9.425 pd=54.32 ps=67.9 nrd=0.00558 nrs=0.00558 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror_w/mirror_l, W/L at B = 2.7 times the load's} 160 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -500 0 0 {name=M6 L=mirror_l W=mirror_w nf=mirror_nf mult=1 ad='int((mirror_nf+1)/2)*mirror_w/mirror_nf*0.29' as='int((mirror_nf+2)/2)*mirror_w/mirror_nf*0.29' pd='2*int((mirror_nf+1)/2)*(mirror_w/mirror_nf+0.29)' ps='2*int((mirror_nf+2)/2)*(mirror_w/mirror_nf+0.29)' nrd='0.29/mirror_w' nrs='0.29/mirror_w' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -470 0 1 {name=l29 lab=y}
 C {lab_pin.sym} 440 -500 0 0 {name=l30 lab=n2}
 C {lab_pin.sym} 480 -530 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 480 -500 0 1 {name=l32 lab=vdd}
-T {B = 2.7, same area as M4 for matching} 420 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -500 0 0 {name=M7 L=3 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to M5} 420 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -500 0 0 {name=M7 L=sink_l W=sink_w nf=sink_nf mult=1 ad='int((sink_nf+1)/2)*sink_w/sink_nf*0.29' as='int((sink_nf+2)/2)*sink_w/sink_nf*0.29' pd='2*int((sink_nf+1)/2)*(sink_w/sink_nf+0.29)' ps='2*int((sink_nf+2)/2)*(sink_w/sink_nf+0.29)' nrd='0.29/sink_w' nrs='0.29/sink_w' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -530 0 1 {name=l33 lab=n3}
 C {lab_pin.sym} 700 -500 0 0 {name=l34 lab=n3}
 C {lab_pin.sym} 740 -470 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 740 -500 0 1 {name=l36 lab=vss}
-T {W/L 8/3: M8 stays saturated at fast_hot} 680 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=M8 L=3 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink_w/sink_l, keep W/L 8/3 so M8 stays saturated at fast_hot} 680 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=M8 L=sink_l W=sink_w nf=sink_nf mult=1 ad='int((sink_nf+1)/2)*sink_w/sink_nf*0.29' as='int((sink_nf+2)/2)*sink_w/sink_nf*0.29' pd='2*int((sink_nf+1)/2)*(sink_w/sink_nf+0.29)' ps='2*int((sink_nf+2)/2)*(sink_w/sink_nf+0.29)' nrd='0.29/sink_w' nrs='0.29/sink_w' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -530 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 960 -500 0 0 {name=l38 lab=n3}
 C {lab_pin.sym} 1000 -470 0 1 {name=l39 lab=vss}
@@ -117,13 +118,13 @@ C {lab_pin.sym} 1220 -300 0 0 {name=l66 lab=r1}
 C {lab_pin.sym} 1260 -270 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1260 -300 0 1 {name=l68 lab=vss}
 T {copy of M26 into the PMOS stack} 1200 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M16 L=3.2 W=13 nf=2 mult=1 ad=1.885 as=3.77 pd=13.58 ps=27.16 nrd=0.02231 nrs=0.02231 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M16 L='mirror_l*8/3' W='mirror_w/4' nf=2 mult=1 ad='(mirror_w/4)*0.145' as='(mirror_w/4)*0.29' pd='(mirror_w/4)+0.58' ps='2*(mirror_w/4)+1.16' nrd='0.29/(mirror_w/4)' nrs='0.29/(mirror_w/4)' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -270 0 1 {name=l69 lab=vbn2}
 C {lab_pin.sym} 1480 -300 0 0 {name=l70 lab=n1}
 C {lab_pin.sym} 1520 -330 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1520 -300 0 1 {name=l72 lab=vdd}
-T {copy of M5 at 1/14 of its current} 1460 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M17 L=3.2 W=13 nf=2 mult=1 ad=1.885 as=3.77 pd=13.58 ps=27.16 nrd=0.02231 nrs=0.02231 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of M5 at 1/14 of its current, sized from mirror_w and mirror_l} 1460 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M17 L='mirror_l*8/3' W='mirror_w/4' nf=2 mult=1 ad='(mirror_w/4)*0.145' as='(mirror_w/4)*0.29' pd='(mirror_w/4)+0.58' ps='2*(mirror_w/4)+1.16' nrd='0.29/(mirror_w/4)' nrs='0.29/(mirror_w/4)' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 1 {name=l73 lab=vbn2}
 C {lab_pin.sym} 180 -100 0 0 {name=l74 lab=n2}
 C {lab_pin.sym} 220 -130 0 1 {name=l75 lab=vdd}

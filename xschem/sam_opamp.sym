@@ -1,8 +1,9 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname cc=@cc rc=@rc"
-template="name=x1 cc=0.9p rc=10k"
+format="@name @pinlist @symname cc=@cc rc=@rc pair_w=@pair_w pair_l=@pair_l pair_nf=@pair_nf load_w=@load_w load_l=@load_l load_nf=@load_nf mirror_w=@mirror_w mirror_l=@mirror_l mirror_nf=@mirror_nf sink_w=@sink_w sink_l=@sink_l sink_nf=@sink_nf"
+template="name=x1 cc=0.9p rc=10k
+pair_w=24 pair_l=5 pair_nf=4 load_w=32 load_l=2 load_nf=4 mirror_w=52 mirror_l=1.2 mirror_nf=8 sink_w=8 sink_l=3 sink_nf=1"
 }
 V {}
 S {}
