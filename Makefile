@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic layout test pytest signoff transfer clean records crossings long-windows \
-        trim-step residual-seeds
+        trim-step residual-seeds comparator-mismatch
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic
@@ -93,7 +93,7 @@ signoff: netlist rtl layout
 # ------------------------------------------------------------------
 # Main job: calibrate and convert five values of x at typical
 # ------------------------------------------------------------------
-transfer: netlist rtl
+transfer: netlist rtl layout
 	signoff sim signoff/samsync.toml transfer --corner tt | tee build/transfer.log
 	$(PYTHON) scripts/plot_transfer.py build/signoff/samsync.sim.transfer/spec/transfer/tt doc/transfer.png
 
@@ -107,24 +107,42 @@ RECORDS    := records/records.toml
 CROSSINGS  := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
 JOBS       ?= 4
 
-records: crossings long-windows trim-step residual-seeds
+records: crossings long-windows trim-step residual-seeds comparator-mismatch
 
-crossings: netlist rtl
+crossings: netlist rtl layout
 	@mkdir -p build/records
+	status=0; \
 	for bench in startup stability psrr exc demod integ_null comparator; do \
 	    signoff sim $(RECORDS) $$bench --corner $(CROSSINGS) -j $(JOBS) \
-	        --out build/records/crossings/$$bench | tee build/records/crossings_$$bench.log; \
-	done
+	        --out build/records/crossings/$$bench | tee build/records/crossings_$$bench.log || status=1; \
+	done; \
+	exit $$status
 
-long-windows: netlist rtl
+long-windows: netlist rtl layout
 	@mkdir -p build/records
 	signoff sim $(RECORDS) long_windows --corner slow_cold --out build/records/long_windows \
 	    | tee build/records/long_windows.log
 
-residual-seeds: netlist rtl
+residual-seeds: netlist rtl layout
 	@mkdir -p build/records
 	signoff sim signoff/samsync.toml channel --corner slow_cold --samples 30 -j $(JOBS) \
 	    --out build/records/residual_seeds | tee build/records/residual_seeds.log
+
+# Bench capacitor in 0.1 LSB steps across the MSB threshold (codes 32 and
+# 31 at tt) and the bit-4 threshold (codes 16 and 15), with coarse steps
+# that find each threshold
+MSB_STEPS  := -8e-15,-7.2e-15,-6.4e-15,-5.6e-15,-4.8e-15,-4e-15,-3.2e-15,-2.4e-15,-1.6e-15,-0.8e-15,0
+BIT4_STEPS := 120e-15,128e-15,136e-15,140e-15,144e-15,144.8e-15,145.6e-15,146.4e-15,147.2e-15,148e-15,152e-15,156e-15
+
+trim-step: netlist rtl layout
+	@mkdir -p build/records
+	signoff sim $(RECORDS) trim_step --corner tt --at cstep=$(MSB_STEPS),$(BIT4_STEPS) -j $(JOBS) \
+	    --out build/records/trim_step | tee build/records/trim_step.log
+
+comparator-mismatch: netlist
+	@mkdir -p build/records
+	signoff sim records/comparator.toml comparator --corner slow_cold --samples 200 -j $(JOBS) \
+	    --out build/records/comparator_mismatch | tee build/records/comparator_mismatch.log
 
 clean:
 	rm -rf build

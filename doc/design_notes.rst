@@ -177,3 +177,95 @@ bias current is highest against the smallest Cc: at the crossing of ss transisto
 resistors and capacitors (ss_rc_low_cold) the margin fell to 55.2 degrees. ib_ca is now 23 uA
 (M13 of sam_bias 56/3) with Cc = 1.2 pF, which gives 41.7 V/us at slow_cold and 69 degrees, and
 64.7 degrees at that crossing.
+
+1.26 Phase margin lost to the drawn wiring
+------------------------------------------
+The first drawing of sam_ca gave 52.7 degrees at slow_cold after extraction, against 64 degrees
+on the schematic. The Cf units had their bottom plates on ca_out, which put 121 fF of plate to
+substrate on the op-amp output, and the first-stage nodes carried 40 to 75 fF of wiring each.
+Turning the Cf units over (top plate on ca_out, bottom plate on sens) and drawing Cc at its
+schematic value of 1.2 pF raised the margin to 57.8 degrees. The rest was the compensation zero:
+with the wiring on the first stage, Rc of 10 kohm pulled the zero low enough to lift the
+crossover from 13.6 to 16.8 MHz. Rc is now 8 kohm, and the extracted core gives 65.1 degrees at
+slow_cold and 56.4 degrees at the ss crossing with low resistors and capacitors at -40 C
+(stability bench on the extracted netlist).
+
+1.27 Comparator offset from the latch and the pair
+--------------------------------------------------
+The first comparator's 160/3.6 pair alone gave a sigma of 0.21 mV, and its trip point was
+-0.132 mV on nominal devices at slow_cold, with the pair's kickback still on the soft vcm node
+at the next decision. Which of the two shares set the nominal figure was not separated. The pair
+is now 240/4, and a self-timed hold latch precharges the pair as soon as the output latch holds
+the decision, so the gate charge drawn at turn-on returns within about 100 ns. The bench now
+drives the comparator from the real integrator and bias in place of a follower. The trip point
+is 0.0049 mV at slow_cold and 0.0065 mV at fast_hot on nominal devices (comparator bench, three
+corners).
+
+1.28 Integrator offset scaled by area alone
+-------------------------------------------
+The integrator op-amp's offset sigma was 1.74 mV at slow_cold (opamp_offset bench, 100 samples).
+Estimated from the kit's threshold mismatch and the gm ratios at the operating point, the loads
+and the B mirrors carried 0.94 and 0.95 mV of it, the pair 0.70 mV and the NMOS sinks 0.52 mV.
+Four times the area in every group at the same W/L gave 0.85 mV but only 39 degrees at fast_hot,
+because the gate capacitance on the first-stage nodes pulled the mirror pole down while the
+larger pair raised the crossover. A 96/5 pair lifted the tail and left M1 at the edge of triode
+at the 0.89 V input common mode of x = +1 at slow_cold. The integrator's op-amp now has a 64/7.5
+pair, 48/3.5 loads, 78/2.1 mirrors (B still 2.7), 16/6 sinks and Cc = 15 pF, set as instance
+parameters of sam_opamp whose defaults are the sizes sam_ca is drawn with. The loads and mirrors
+run at lower W/L, which lowers their gm against the pair's. The offset sigma is 0.89 mV, and the
+integrator keeps 67.6 degrees at fast_hot with its crossover halved (2.6 to 3.8 MHz).
+
+1.29 Output current of the class-AB stage with resized mirrors
+--------------------------------------------------------------
+With the mirrors resized and the replica copies M16 and M17 left at 13/3.2, the gate drive of
+M16 rose and the output quiescent current went from 31.7 to 74 uA at slow_cold, which flattered
+the phase margin of the early trials. M16 and M17 are now sized from the mirror parameters, and
+the output current is 35 uA.
+
+1.30 Device bypass in the channel runs
+--------------------------------------
+Device bypass (.option bypass=1) saved 20 % of the time of a 40 us channel run and 7 % of a whole
+one, but on the same deck at slow_cold it ended the search at code 31 in place of 32 and moved
+the residual offset from -0.13 to -0.57 % FS. It is not used.
+
+2 Residual offset after calibration
+===================================
+
+The search nulls the integrated residue of each trial against the comparator's trip point, with
+both Rint open, while the channel operates with the lossy integrator. Four shares remain after
+the trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Origin
+     - Sigma at slow_cold
+   * - quantisation
+     - the final code lies within half a code of the null; one code is 0.275 % FS at slow_cold
+     - 0.079 % FS (uniform)
+   * - integrator null term
+     - Vos (1 - Rint Cint / T) at OUT, with Rint Cint / T = 1.21 at slow_cold
+     - 0.111 % FS before the op-amp resize (sigma of Vos 1.74 mV), 0.057 % FS after (0.89 mV)
+   * - comparator offset
+     - the trip point moves the null by Vcmp Rint Cint / T at OUT
+     - 0.060 % FS (sigma 0.163 mV, 200 samples)
+   * - calibration against operation
+     - nominal difference left on nominal devices, including the other three shares' systematic
+       parts
+     - -0.130 % FS on nominal devices, systematic
+
+A share is converted to % FS with the 329 mV full scale of OUT at slow_cold. The derivation of the
+integrator term follows from the two states. In calibration the charge amplifier's DC offset d at
+the demodulator output and the op-amp offset Vos integrate over the trial T, and the null sets
+d T / (Rin Cint) + Vos (1 + T / (Rin Cint)) to zero. In operation OUT - VCM is d Rint / Rin +
+Vos (1 + Rint / Rin), which at the null is Vos (1 - Rint Cint / T).
+
+The 30-seed run at slow_cold before the op-amp resize (doc/records.rst, section 5) confirms the
+decomposition. Its residual has a sigma of 0.154 % FS, against 0.149 % FS from the three random
+shares above. The residual falls with the offset before trim at a slope of -0.083, and the
+integrator term alone predicts -0.21 / 2.46 = -0.085, because an op-amp offset reaches the
+calibration 2.46 times and operation -0.21 times. The integrator term was the largest share,
+and the op-amp resize of section 1.28 halved it. The quantisation share is now the largest; the
+stretch row (+-0.2 % FS) would need a finer trim step or a trim of the integrator term, and is
+listed as missed.

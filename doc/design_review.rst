@@ -8,8 +8,9 @@ samsync design review of the plan
 The plan was reviewed before design work by readers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand and reported only faults
 that they could show with a failing case. A second reading of the plan and the specification added
-case R1, about the charge-amplifier reference after a supply ramp. Each finding changed the plan or
-the design, and none eased a limit.
+case S1, about the charge-amplifier reference after a supply ramp. Each finding changed the plan or
+the design, and none eased a limit. The findings of the review of the first landing (R1 to R9) and
+of the changes made after it (C1 to C3) are in section 2.
 
 The table below lists each finding with its failing case, its severity, the fix, and the test or
 run that covers it. Results name the bench and corner that made them; every figure here is from
@@ -103,7 +104,7 @@ the schematic.
      - low
      - The ripple bench runs two phases a quarter ripple period apart and reports the worse.
      - ripple bench, shift_pct at every corner. 0.098 % FS worst (slow_cold, second phase), met.
-   * - R1
+   * - S1
      - After a supply ramp VCM_CA can still be settling through its 90 us filter when the search
        starts, and its ramp is commutated into a decision error of up to 1.5 LSB.
      - medium

@@ -1,0 +1,138 @@
+======================
+samsync design records
+======================
+
+1 Runs outside CI
+=================
+
+Some runs are too long for CI or need a bench of their own. Each is a target of the Makefile,
+runs with `signoff sim` from records/records.toml (the sign-off configuration with more corners
+and benches) or records/comparator.toml, and was run once on 2026-12-23 from the tree that holds
+this file. sam_ca was simulated from its extracted layout (capacitance only) wherever it sits in
+the bench, and every other cell from its schematic with the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Bench, corner
+     - Runs
+     - Result
+   * - `make trim-step`
+     - trim_step, tt
+     - 23
+     - the final code steps once across each threshold (section 2)
+   * - `make comparator-mismatch`
+     - comparator alone with its real neighbours, slow_cold
+     - 200 fixed-seed samples
+     - sigma 0.163 mV (section 3)
+   * - `make long-windows`
+     - long_windows, slow_cold
+     - 1
+     - fitted levels within 0.051 % FS of 7 tau means, 0.001 % FS over the criterion (section 4)
+   * - `make residual-seeds`
+     - channel, slow_cold
+     - 30 fixed-seed samples
+     - RESIDUAL_RESULT (section 5)
+   * - `make crossings`
+     - the shortest bench of each block at six crossings
+     - 42
+     - doc/crossings.rst
+
+2 Trim step across the search thresholds
+========================================
+
+A trim change leaves a step on Cf, so a search that does not reset the charge amplifier with every
+new trial code can end one code off near a decision threshold. The trim_step bench adds a bench
+capacitor from one calibration-pair drive to sens, which adds an offset during the search only,
+and prints the final code after calibration. The capacitor was stepped by 0.8 fF (0.1 LSB) across
+the MSB threshold, where the code passes from 32 to 31, and across the bit-4 threshold, where it
+passes from 16 to 15. A positive step lowers the code, and one code is about 9.5 fF of the bench
+capacitor on this drive (16 codes between the two thresholds, 152 fF apart).
+
+The table gives the final code at each step. The points were run in four invocations of the same
+bench at tt (out folders trim_coarse, trim_fine, trim_b4 and trim_b4f); `make trim-step` runs the
+same 23 points in one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench capacitor (fF)
+     - Final code
+   * - -8.0, -7.2, -6.4, -5.6, -4.8
+     - 32
+   * - -4.0, -3.2, -2.4, -1.6, -0.8, 0
+     - 31
+   * - 120
+     - 18
+   * - 128, 136
+     - 17
+   * - 140, 144, 144.8, 145.6, 146.4, 147.2
+     - 16
+   * - 148, 152, 156
+     - 15
+
+Across each threshold the code changes once, by one, and never returns, so no step on Cf is left
+to flip a later decision. The MSB threshold lies between -4.8 and -4.0 fF, about half a code from
+the nominal offset, as the half unit intends.
+
+3 Comparator offset under mismatch
+==================================
+
+The comparator bench drives sam_comp from the real integrator in its lossy state, with sam_bias
+and sam_vcm, and finds the trip point of each sample by bisection on OUT - VCM, two strobes a run.
+The neighbours take no mismatch draw, so each sample holds the comparator's own offset, the pair
+and the latch together. 200 fixed-seed samples at slow_cold (out folder comp200) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - trip point sigma
+     - 0.163 mV
+   * - trip point range
+     - -0.521 to +0.417 mV
+   * - decision time for 0.1 mV
+     - 45.9 to 47.3 ns
+   * - kickback on vcm
+     - 2.08 to 2.19 mV, 161 to 168 uV left at the release of the integrator reset
+
+The plan's sigma of 0.2 mV is met. One sigma is about 0.04 % FS at OUT, a small share of the
+residual offset (design notes, section 2).
+
+4 Long windows against the fitted levels
+========================================
+
+The channel figures rest on levels fitted to 65 us windows, about 3.4 Rint Cint at slow_cold,
+where the integrator's time constant is longest. The long_windows bench holds the seven values of
+the linearity bench for 165 us each, 8.5 Rint Cint, and its post compares the level that the
+linearity bench would fit to the first 65 us of each window with the plain mean of the same
+window after 7 tau. One run at slow_cold (out folder build/records/long_windows) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - largest difference, fitted less settled
+     - -0.0506 % FS, at x = -1
+   * - nonlinearity from the fitted levels
+     - 0.087 % FS
+   * - nonlinearity from the 7 tau means
+     - 0.122 % FS
+   * - Rint Cint fitted
+     - 19.33 us
+   * - calibrated code
+     - 32
+
+The criterion was agreement within 0.05 % FS, and the run misses it by 0.0006 % FS at x = -1.
+The fitted levels read the nonlinearity 0.035 % FS low at slow_cold, which is small against the
+specification's 1.0 % FS, so the windows were not lengthened, and the miss stands in
+signoff/pending. An earlier run of the same bench, before the excitation, op-amp, comparator and
+layout changes, gave 0.0175 % FS.
+
+5 Residual offset over 30 seeds
+===============================
+
+RESIDUAL_TEXT

@@ -66,11 +66,12 @@ least-squares line and the ideal line of the nominal chain.
 
 ## 3 Tools
 
-The project needs ngspice 45 with its ivlng support (d_cosim), xschem, Icarus Verilog, GNU make,
-Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. The SKY130
-kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges every figure against the specification;
-the last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list of open items, signoff/pending.
+The project needs ngspice 45 with its ivlng support (d_cosim), xschem, Magic, Netgen and KLayout,
+Icarus Verilog, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
+command `signoff`. The SKY130 kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges every figure
+against the specification; the last line of its output is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
+signoff/pending.
 
 ## 4 Use
 
@@ -78,15 +79,31 @@ On a fresh machine two commands do all the set-up.
 
 | command | what it does |
 |---|---|
-| `make transfer` | builds the netlists and the logic, runs the whole channel at typical (calibration from reset release, then x = −1, −0.5, 0, 0.5, 1), prints the table and writes doc/transfer.png against the least-squares line |
+| `make transfer` | builds the netlists, the layout and the logic, runs the whole channel at typical (calibration from reset release, then x = −1, −0.5, 0, 0.5, 1), prints the table and writes doc/transfer.png against the least-squares line |
 | `make test` | what CI runs: pytest, the logic's Icarus bench, then `signoff run` on each configuration in signoff/ |
 
 Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/xschem/. The
-channel top is hand-written SPICE (spice/samsync.spice), the logic is rtl/sam_ctrl.sv, and the
-benches are plain ngspice decks in benches/. While designing, `signoff sim signoff/samsync.toml
-BENCH --corner tt` runs one bench at one corner. The benches exc, cosim and
-opamp_offset hold no row of the specification, so `signoff run` does not run them; they are
-design aids for `signoff sim` (opamp_offset with `--samples 300`).
+charge amplifier sam_ca is drawn by the Magic script layout/sam_ca.tcl, which `make layout` runs
+into build/layout/. The channel top is hand-written SPICE (spice/samsync.spice), the logic is
+rtl/sam_ctrl.sv, and the benches are plain ngspice decks in benches/. While designing, `signoff sim
+signoff/samsync.toml BENCH --corner tt` runs one bench at one corner. The benches cosim and
+opamp_offset hold no row of the specification, so `signoff run` does not run them; they are design
+aids for `signoff sim` (opamp_offset with `--samples 300`).
+
+Two configurations are signed off. signoff/samsync.toml holds the whole channel, with sam_ca from
+its extracted layout and every other cell from its schematic. signoff/samsync_ca.toml holds the
+drawn core alone: DRC, LVS and extraction of sam_ca, its faults, and ca_psrr with sam_ca in the
+bench between its real loads.
+
+The runs too long for CI are Makefile targets, each run once and recorded.
+
+| command | what it runs | record |
+|---|---|---|
+| `make crossings` | the shortest bench of each block at six crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make long-windows` | the linearity steps held for 8.5 Rint Cint at slow_cold | doc/records.rst |
+| `make trim-step` | a bench capacitor stepped by 0.1 LSB across the MSB and bit-4 thresholds | doc/records.rst |
+| `make residual-seeds` | the channel bench at slow_cold with 30 fixed-seed mismatch samples | doc/records.rst |
+| `make comparator-mismatch` | the comparator with its real neighbours, 200 fixed-seed samples | doc/records.rst |
 
 ## 5 Simulation cost
 
