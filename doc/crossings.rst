@@ -51,8 +51,10 @@ at both temperature ends.
 
 The crossings are corners of records/records.toml, which holds the sign-off configuration and is
 kept outside signoff/, so CI does not run them. `make crossings` runs the shortest bench of each
-block once at every crossing with `signoff sim`. The runs below were made on 2026-12-23 from the
-tree that holds this file, into build/records/crossings/BENCH. sam_ca was simulated from its
+block once at every crossing with `signoff sim`. The runs below were made on 2026-12-23 into
+build/records/crossings/BENCH. The startup, stability, psrr, integ_null and comparator benches
+hold the integrator and were run again after its op-amp was resized (design notes, section 1.28),
+and their figures are from that run; the exc and demod benches do not hold it. sam_ca was simulated from its
 extracted layout (capacitance only) and every other cell from its schematic with the estimated
 wire loads.
 
@@ -74,8 +76,8 @@ specification's, and the project's own rows where the specification gives none.
    * - startup
      - bias_startup
      - at most 16 us
-     - 0.379 us, ss_rc_low_cold
-     - 0.251 to 0.379 us
+     - 0.374 us, ss_rc_low_cold
+     - 0.244 to 0.374 us
      - met
    * - stability
      - ca_phase_margin
@@ -86,14 +88,14 @@ specification's, and the project's own rows where the specification gives none.
    * - stability
      - integrator_phase_margin
      - at least 55 degrees
-     - 69.5 degrees, ss_rc_low_cold
-     - 69.5 to 80.7 degrees
+     - 70.6 degrees, ss_rc_low_cold
+     - 70.6 to 78.9 degrees
      - met
    * - psrr
      - ca_psrr at 500 kHz
      - at least 20 dB
-     - 25.7 dB, ss_rc_low_hot
-     - 25.7 to 38.7 dB
+     - 25.6 dB, ss_rc_low_hot
+     - 25.6 to 38.7 dB
      - met
    * - exc
      - arm_skew
@@ -116,14 +118,14 @@ specification's, and the project's own rows where the specification gives none.
    * - comparator
      - comparator_trip
      - within 0.1 mV
-     - 0.0093 mV, ss_rc_low_hot
-     - 0.0019 to 0.0093 mV
+     - 0.0107 mV, ss_rc_low_hot
+     - 0.0019 to 0.0107 mV
      - met
    * - integ_null
      - integrator_null
      - within 0.05 mV, held at tt
-     - -0.738 mV, ff_rc_high_hot
-     - -0.738 to -0.051 mV
+     - -0.399 mV, ff_rc_high_hot
+     - -0.399 to -0.002 mV
      - outside, expected
 
 The charge amplifier's margin is lowest where the transistors are slow and the compensation
@@ -134,9 +136,9 @@ The integrator_null row is held at tt only. Its figure is the difference between
 null of the calibration and the lossy output in operation, for ca_out 3 mV off vcm. At tt
 Rint Cint equals the 16 us trial, and the two agree. At any other corner they differ by the
 budgeted term (1 - Rint Cint / T) on the input and on the op-amp offset, and at ff_rc_high_hot
-the integrated value is 0.839 of the lossy one (3.84 mV against 4.58 mV). The crossing shows no
+the integrated value is 0.839 of the lossy one (2.08 mV against 2.48 mV). The crossing shows no
 fault of the block. The term's share of the residual offset is treated in the design notes,
 section 2.
 
 No block stopped working at a crossing. The comparator decided a 0.1 mV input within 58 ns at
-every crossing (ss_rc_low_hot the slowest), and the bias started within 0.38 us.
+every crossing (ss_rc_low_hot the slowest), and the bias started within 0.37 us.

@@ -228,6 +228,15 @@ Device bypass (.option bypass=1) saved 20 % of the time of a 40 us channel run a
 one, but on the same deck at slow_cold it ended the search at code 31 in place of 32 and moved
 the residual offset from -0.13 to -0.57 % FS. It is not used.
 
+1.31 Supply ripple against the integrator's bandwidth
+-----------------------------------------------------
+The op-amp resize of section 1.28 halved the integrator's crossover, and its loop gain at the
+3.3 MHz supply ripple fell with it. The ripple bench's shift at slow_cold went from +0.045 % FS
+(second phase) to -0.169 % FS (first phase), while tt and fast_hot stay at -0.050 and -0.036 % FS
+(ripple bench, schematic integrator, extracted sam_ca). The row's limit is 0.2 % FS. The resize
+was kept for the residual offset, and the shift at slow_cold is the figure to watch when the
+integrator is drawn.
+
 2 Residual offset after calibration
 ===================================
 

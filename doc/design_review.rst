@@ -64,8 +64,10 @@ the schematic.
      - medium
      - ca_rst is asserted with int_rst in the first cycle of every trial, together with the new
        trial code.
-     - channel bench (ca_rst in every trial, code and residual printed). The stepped bench
-       capacitor sweep across the MSB and bit-4 thresholds is not built yet. Every trial asserts ca_rst with the new code; the sweep is listed as open.
+     - channel bench (ca_rst in every trial, code and residual printed) and `make trim-step`
+       (doc/records.rst, section 2): with a bench capacitor stepped by 0.1 LSB the final code
+       steps once, by one, across the MSB threshold (32 to 31 between -4.8 and -4.0 fF) and across
+       the bit-4 threshold (16 to 15 between 147.2 and 148 fF) at tt.
    * - DR6
      - In reset the charge amplifier is a follower into the 46 pF summing node; a loop built for
        60 degrees in operation falls to 13 to 30 degrees.
@@ -110,5 +112,121 @@ the schematic.
      - medium
      - The fast-settle switch stays closed through reset and the 20 us wait (signal settle from
        the logic); the minimum reset time after VDD is valid is stated in the README, section 5.
-     - startup bench (vcm_ca after a supply ramp with settle high); a channel run started from a
-       supply ramp is not built yet. vcm_ca within 0.01 mV 20 us after a supply step at every corner.
+     - startup bench (vcm_ca after a supply ramp with settle high) and every channel run, which
+       starts from a 20 us supply ramp with rst_n released 1 us after VDD is in range. vcm_ca is
+       within 0.01 mV 20 us after a supply step at every corner, and the channel rows below are
+       met from the ramp.
+
+2 Review of the first landing and of the changes after it
+=========================================================
+
+The landed channel was read device by device and single benches were rerun at one corner. The
+findings R1 to R9 came from that reading, and C1 to C3 from a reading of the changes made to the
+plan after it. The table gives each finding with its fix and the test or run that now covers it.
+Channel figures are from the signoff run of this tree (README, section 5), with sam_ca from its
+extracted layout and every other cell from its schematic, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - The sensor drivers took exp and exn from the two non-overlapping phases, so one arm moved
+       2.4 to 4.0 ns before the other, ca_out swung 0.5 to 1.2 V at x = 0, the charge amplifier
+       clipped near full scale (1.04 % FS nonlinearity at slow_cold), and 0.176 % FS stayed after
+       trim on nominal devices.
+     - high
+     - Both arms come from one phase and its complement through four equal chains ending in a
+       strong inverter and a poly series resistor; non-overlap stays with the demodulator and the
+       trim plates (design notes, sections 1.16 and 1.17).
+     - exc bench, rows arm_skew and cal_pair_skew (project's own, at most 0.5 ns) at every
+       corner: ARM_SKEW_CI; 0.126 ns at the worst crossing. The linearity bench prints the ca_out
+       excursion per edge: 66 mV at x = 0 and 369 mV at full scale (slow_cold). Nonlinearity
+       NL_CI; residual offset on nominal devices RES_NOM_CI.
+   * - R2
+     - The phase-margin rows measured hand-copied replicas of sam_ca and sam_integ with an ideal
+       10 uA bias, so no change to the cells or their layout reached them.
+     - high
+     - sam_ca and sam_integ have a loop-break port (amp_out) that the channel top joins to the
+       output. The stability and psrr benches hold the real cells with sam_bias and every load,
+       and open the loop there with Tian's probe. The replicas are deleted, and the compensation
+       values live only in the cells.
+     - stability bench at every corner: charge amplifier PM_CA_CI, integrator PM_INT_CI.
+       30 mismatch samples at slow_cold: 60.6 to 66.9 degrees (charge amplifier) and 73.5 to
+       88.1 degrees (integrator).
+   * - R3
+     - Linearity windows are about 3.2 Rint Cint at slow_cold, so the figures rest on the
+       exponential fit.
+     - medium
+     - One long run at slow_cold compares the fitted levels with 7 tau means.
+     - `make long-windows` (doc/records.rst, section 4): largest difference 0.0506 % FS at
+       x = -1 against the 0.05 % FS criterion, missed by 0.0006 % FS and listed as open; the
+       nonlinearity reads 0.087 % FS fitted and 0.122 % FS from the 7 tau means.
+   * - R4
+     - The comparator's 160/3.6 pair gave 0.21 mV sigma alone, and the trip point was -0.132 mV
+       on nominal devices at slow_cold.
+     - medium
+     - 240/4 pair, and a self-timed hold that precharges the pair once the output latch holds
+       the decision (design notes, section 1.27). The bench drives it from the real integrator.
+     - comparator bench, row comparator_trip at every corner: COMP_CI. Six crossings: 0.0093 mV
+       worst. `make comparator-mismatch`, 200 samples at slow_cold: sigma 0.163 mV.
+   * - R5
+     - offset_before_pct was computed from the final code and the nominal unit.
+     - medium
+     - The channel post measures it from the residues of the first two trials, converted with
+       Rint Cint and the full scale fitted in the same run.
+     - channel bench, offset_before_trim (printed): BEFORE_CI. The README says it is measured.
+   * - R6
+     - Two pairs of devices in sam_integ shared a name, and sam_ca had an inner node rst_n that
+       is not the top's rst_n.
+     - low
+     - Renamed (MCALINVP/N, MRSTINVP/N, MCALBUFP, MRSTBUFP in sam_integ; reset_b and reset_buf in
+       sam_ca).
+     - LVS of the drawn sam_ca: 211 devices and 18 ports match.
+   * - R7
+     - Compensation values were written in the cells and again in five benches, and the four
+       channel decks repeated their supply, clock, reset and load section.
+     - low
+     - One included bench file (benches/channel_setup.spice) for the four channel decks; the
+       compensation values are only in the cells.
+     - every channel row runs through the shared file.
+   * - R8
+     - sam_ca and sam_opamp held the wire-load estimates as plain capacitors, which LVS refuses,
+       while the extraction was still written after a failed LVS.
+     - high
+     - The estimates left the drawn cells. The channel top keeps those of the nets between blocks
+       and of the integrator's op-amp, which is still a schematic.
+     - LVS of sam_ca passes in CI, and its two faults are caught by LVS.
+   * - R9
+     - The charge amplifier slewed at about 32 V/us at slow_cold against the plan's 40 V/us.
+     - low
+     - No output cascodes, ib_ca at 23 uA and Cc at 1.2 pF (design notes, sections 1.20 and
+       1.25); the linearity bench prints the slew rate.
+     - linearity bench at slow_cold: 41.7 V/us on the schematic, 34.2 V/us on the extracted core
+       (listed as open); the nonlinearity it budgets for is 0.087 % FS there.
+   * - C1
+     - The channel decks divided by v(vdd), which is 0 V at the start of a supply ramp, and the
+       later release shortened the first windows.
+     - medium
+     - The decks divide by the parameter vdd, and every sensor step moved by the release delay.
+     - every channel run starts from a 20 us supply ramp with rst_n released 1 us after VDD is in
+       range.
+   * - C2
+     - The integrating state of the real sam_integ has no DC operating point.
+     - medium
+     - The stability bench holds that state by the lossy loop, with the reason beside the row:
+       above 10 kHz the two loops are equal, because Rint is negligible against Cint there.
+     - stability bench, int_pm_deg is the worse of the lossy and reset states.
+   * - C3
+     - In the drawn-core configuration a cell without layout cannot sit in the bench, so the
+       CA-alone PSRR would lose sam_bias's current and sam_vcm's ripple path and read high.
+     - medium
+     - The psrr bench of samsync_ca gives ib at sam_bias's measured current per corner (22.56 uA
+       at tt, 15.91 uA at slow_cold, 34.08 uA at fast_hot) and builds vcm_ca from the rippling VDD with sam_vcm's divider and
+       filter values.
+     - samsync_ca, ca_psrr on the extracted core: CAPSRR_CI.
