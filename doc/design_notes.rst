@@ -237,6 +237,20 @@ The op-amp resize of section 1.28 halved the integrator's crossover, and its loo
 was kept for the residual offset, and the shift at slow_cold is the figure to watch when the
 integrator is drawn.
 
+1.32 Cost of the whole CI run
+-----------------------------
+The plan gives the whole CI run 120 CPU-minutes. It took 155 CPU-minutes on the schematic, and
+the extracted core and the new comparator raised it to 168 CPU-minutes (README, section 5).
+In a 120 us channel run at slow_cold, 65 % of the time is device evaluation, and the timepoints
+are set by the excitation edges. Against the schematic core, the extracted sam_ca adds 27 % (its
+separate fingers, dummy devices and 534 coupling capacitors) and the comparator's hold logic 12 %.
+Three attempts were recorded. A 50 ns step ceiling in place of 10 ns saved only 9 % at tt and was
+not taken. Shorter windows (the channel bench from 330 to 281.5 us) and faults aimed at LVS and
+short benches (the Cf fault went from a 471 s transfer run to a 1 s LVS) were kept. Device bypass
+(section 1.30) changed the calibrated code and was not used. The 18
+channel runs that the locked sample counts ask for take about half of the total, so the budget
+stays open in signoff/pending.
+
 2 Residual offset after calibration
 ===================================
 
@@ -275,6 +289,7 @@ decomposition. Its residual has a sigma of 0.154 % FS, against 0.149 % FS from t
 shares above. The residual falls with the offset before trim at a slope of -0.083, and the
 integrator term alone predicts -0.21 / 2.46 = -0.085, because an op-amp offset reaches the
 calibration 2.46 times and operation -0.21 times. The integrator term was the largest share,
-and the op-amp resize of section 1.28 halved it. The quantisation share is now the largest; the
-stretch row (+-0.2 % FS) would need a finer trim step or a trim of the integrator term, and is
-listed as missed.
+and the op-amp resize of section 1.28 halved it. The 30-seed run after the resize gives a
+sigma of 0.136 % FS against 0.154 % FS before, and 0.114 % FS predicted. The quantisation share
+is now the largest; the stretch row (+-0.2 % FS) would need a finer trim step or a trim of the
+integrator term, and is listed as missed (3 of 30 seeds outside, worst 0.321 % FS).

@@ -13,8 +13,9 @@ the design, and none eased a limit. The findings of the review of the first land
 of the changes made after it (C1 to C3) are in section 2.
 
 The table below lists each finding with its failing case, its severity, the fix, and the test or
-run that covers it. Results name the bench and corner that made them; every figure here is from
-the schematic.
+run that covers it. Results name the bench and corner that made them. They are from the signoff
+run of this tree (README, section 5), with sam_ca from its extracted layout and every other cell
+from its schematic, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,8 @@ the schematic.
        strobe lasts half a cycle and vcm has a 22 kohm divider, so the kickback on vcm settles
        inside the integrator reset (design notes, section 1.15).
      - comparator bench, row comparator_trip (trip point with its real neighbours within
-       0.1 mV, nominal devices). Trip point -0.001 mV at tt, +0.024 mV at fast_hot, -0.132 mV at slow_cold (missed, listed as open); the function row is met at every corner.
+       0.1 mV, nominal devices). After the redesign of R4: 0.0065 mV worst (fast_hot), met; the
+       function row is met at every corner.
    * - DR2
      - The search keeps the largest code with a negative residue, so a fixed half unit cannot
        centre the residual; at slow_cold the residual reaches -0.40 % FS.
@@ -42,7 +44,8 @@ the schematic.
        operation, so the operating residual is within +-0.5 LSB.
      - channel bench (residual_offset, five seeds a corner) and the logic's Icarus bench, which
        checks the final code at half-LSB points. The model sweep of the offset over +-3 LSB is not
-       built yet. residual_offset met, 15 values from -0.03 to +0.33 % FS; the Icarus bench passes 694 checks.
+       built yet. residual_offset met, 15 values from -0.037 to +0.321 % FS; the Icarus bench passes
+       694 checks.
    * - DR3
      - At 1.62 V and x = +-1 the integrator input common mode is 0.69 to 0.72 V, leaving about
        0.05 V on the input pair's tail while OUT must reach 0.34 V.
@@ -50,14 +53,16 @@ the schematic.
      - The integrator op-amp is held to input 0.69 to 0.93 V and output 0.34 to 1.25 V at 1.62 V
        with at least 60 dB, and +-0.56 V at 1.98 V; full scale is 0.45 V at 1.8 V.
      - linearity bench at every corner; the op-amp's tail voltage, input common mode and gain at
-       x = +-1 are printed by the linearity bench. At slow_cold and x = -1 the tail sits at 0.15 V with the input at 0.74 V, and the open-loop gain between x = -1 and +1 is 73.7 dB (83.1 dB at tt).
+       x = +-1 are printed by the linearity bench. At slow_cold and x = -1 the tail sits at 0.17 V with
+       the input at 0.74 V, and the open-loop gain between x = -1 and +1 is 75.3 dB (signoff sim of
+       the linearity bench at slow_cold).
    * - DR4
      - With only the feedback Rint opened, the calibration null differs from the operating null by
        0.19 of the charge-amplifier offset less 0.34 Vos, 0.25 to 0.49 % FS.
      - medium
      - Both Rint open in calibration and both Cint are reset.
      - integ_null bench, row integrator_null: with ca_out 3 mV off VCM the integrated output
-       after 8 cycles and the lossy output agree within 0.05 mV. -0.007 mV at tt, met. The row is held at tt, where Rint Cint equals T; at the extreme corners the difference is the budgeted term Vos (1 - Rint Cint / T).
+       after 8 cycles and the lossy output agree within 0.05 mV. -0.0026 mV at tt, met. The row is held at tt, where Rint Cint equals T; at the extreme corners the difference is the budgeted term Vos (1 - Rint Cint / T).
    * - DR5
      - A trim change leaves a step on Cf that decays over Rf Cf = 10 us, so the MSB decision can be
        off by 0.65 LSB and the search can end one code low.
@@ -74,38 +79,48 @@ the schematic.
      - medium
      - Resistive reset (switch in series with at least 30 kohm) across Cf; the CA stability
        figure is the worse of operation and reset.
-     - stability bench, ca_pm_deg with ca_rst on and off, every corner. 58.15 degrees in reset and 58.19 in operation at slow_cold, the worst corner.
+     - stability bench, ca_pm_deg with ca_rst on and off, every corner. 65.1 degrees worst
+       (slow_cold, extracted core), with reset and operation within 0.2 degrees of each other.
    * - DR7
      - One compensation cannot serve both op-amps: the integrator at unity feedback into 10 pF
        reaches about 26 degrees, or the CA's loop gain at 500 kHz falls to 3.
      - high
      - One op-amp design with cc and rc as instance parameters; the integrator takes a larger Cc.
      - stability bench (ca_pm_deg, int_pm_deg) and psrr bench (loop gain at 500 kHz printed),
-       every corner. CA 58.2 degrees and integrator 76.7 degrees worst (slow_cold); CA loop gain at 500 kHz 16.8 to 20.2.
+       every corner. Charge amplifier 65.1 degrees worst (slow_cold) and integrator 67.6 degrees
+       worst (fast_hot); the charge amplifier's loop gain at 500 kHz is 21.5 to 23.0 (extracted
+       core, samsync_ca psrr bench).
    * - DR8
      - The CI budget left out the fault phase; a fault on a sampled row would rerun 15 channel
        runs and take a 2-core CI over its 120 minutes.
      - high
      - 100 CPU-minutes for the main phase and 20 for faults; faults aim at rows that run on
        nominal devices; CPU seconds per simulated microsecond are recorded.
-     - The planted fault aims at function_typical. CPU figures are in the README, section 5. The fault is caught (40.6 % FS). The whole run takes 155 CPU-minutes, over the budget, and is listed as open.
+     - Faults aim at short benches: the demodulator fault at demod_ron, and the two faults of the
+       drawn core at LVS, caught in seconds. CPU figures are in the README, section 5. The whole
+       CI run takes 168 CPU-minutes with the extracted core, over the budget, and is listed as
+       open.
    * - DR9
      - With code 63 in phase phi, 0.504 pF of trim plates at VDD give a share of 0.050, so the
        PSRR budget totals 0.103 (19.8 dB).
      - medium
      - Trim plate drivers on an RC-filtered local supply, VCM_CA filtered harder.
      - psrr bench, the worse of code 63 with phi high and code 0 with phi low, every corner.
-       23.6 dB at slow_cold, 38.9 dB at fast_hot, 48.3 dB at tt, met.
+       31.7 dB worst (slow_cold), 31.7 to 36.9 dB over the corners, and 25.6 dB at the worst
+       crossing (ss_rc_low_hot), met.
    * - DR10
      - The lost area per edge is 2A^2/SR, so 40 V/us costs 0.3 % FS after the line fit, not 0.2 %.
      - low
      - Nonlinearity budget of 0.35 % FS at 40 V/us or more; the model carries the slew term.
-     - linearity bench at every corner; model agreement not built yet. 0.27 % FS at tt and 0.18 % FS at fast_hot, 1.04 % FS at slow_cold (missed, listed as open).
+     - linearity bench at every corner; model agreement not built yet. 0.088 % FS worst
+       (slow_cold), met. The slew rate at slow_cold is 34.2 V/us on the extracted core (listed as
+       open).
    * - DR11
      - 3.3 MHz is 33/5 of 500 kHz, so the ripple leaves a DC term that depends on its phase.
      - low
      - The ripple bench runs two phases a quarter ripple period apart and reports the worse.
-     - ripple bench, shift_pct at every corner. 0.098 % FS worst (slow_cold, second phase), met.
+     - ripple bench, shift_pct at every corner. -0.169 % FS worst (slow_cold, first phase), met
+       (design notes, section 1.31).
    * - S1
      - After a supply ramp VCM_CA can still be settling through its 90 us filter when the search
        starts, and its ramp is commutated into a decision error of up to 1.5 LSB.
@@ -145,9 +160,9 @@ extracted layout and every other cell from its schematic, unless a run is named.
        strong inverter and a poly series resistor; non-overlap stays with the demodulator and the
        trim plates (design notes, sections 1.16 and 1.17).
      - exc bench, rows arm_skew and cal_pair_skew (project's own, at most 0.5 ns) at every
-       corner: ARM_SKEW_CI; 0.126 ns at the worst crossing. The linearity bench prints the ca_out
+       corner: 0.081 ns worst (fast_hot), cal pair 0.08 ns; 0.126 ns at the worst crossing. The linearity bench prints the ca_out
        excursion per edge: 66 mV at x = 0 and 369 mV at full scale (slow_cold). Nonlinearity
-       NL_CI; residual offset on nominal devices RES_NOM_CI.
+       0.088 % FS worst (slow_cold); offset after trim on nominal devices 0.117 % FS worst (tt).
    * - R2
      - The phase-margin rows measured hand-copied replicas of sam_ca and sam_integ with an ideal
        10 uA bias, so no change to the cells or their layout reached them.
@@ -156,7 +171,8 @@ extracted layout and every other cell from its schematic, unless a run is named.
        output. The stability and psrr benches hold the real cells with sam_bias and every load,
        and open the loop there with Tian's probe. The replicas are deleted, and the compensation
        values live only in the cells.
-     - stability bench at every corner: charge amplifier PM_CA_CI, integrator PM_INT_CI.
+     - stability bench at every corner: charge amplifier 65.1 degrees worst (slow_cold), integrator 67.6
+       degrees worst (fast_hot).
        30 mismatch samples at slow_cold: 60.6 to 66.9 degrees (charge amplifier) and 73.5 to
        88.1 degrees (integrator).
    * - R3
@@ -173,14 +189,14 @@ extracted layout and every other cell from its schematic, unless a run is named.
      - medium
      - 240/4 pair, and a self-timed hold that precharges the pair once the output latch holds
        the decision (design notes, section 1.27). The bench drives it from the real integrator.
-     - comparator bench, row comparator_trip at every corner: COMP_CI. Six crossings: 0.0093 mV
+     - comparator bench, row comparator_trip at every corner: 0.0065 mV worst (fast_hot). Six crossings: 0.0093 mV
        worst. `make comparator-mismatch`, 200 samples at slow_cold: sigma 0.163 mV.
    * - R5
      - offset_before_pct was computed from the final code and the nominal unit.
      - medium
      - The channel post measures it from the residues of the first two trials, converted with
        Rint Cint and the full scale fitted in the same run.
-     - channel bench, offset_before_trim (printed): BEFORE_CI. The README says it is measured.
+     - channel bench, offset_before_trim (printed): -1.55 to +0.44 % FS over 15 samples. The README says it is measured.
    * - R6
      - Two pairs of devices in sam_integ shared a name, and sam_ca had an inner node rst_n that
        is not the top's rst_n.
@@ -229,4 +245,4 @@ extracted layout and every other cell from its schematic, unless a run is named.
      - The psrr bench of samsync_ca gives ib at sam_bias's measured current per corner (22.56 uA
        at tt, 15.91 uA at slow_cold, 34.08 uA at fast_hot) and builds vcm_ca from the rippling VDD with sam_vcm's divider and
        filter values.
-     - samsync_ca, ca_psrr on the extracted core: CAPSRR_CI.
+     - samsync_ca, ca_psrr on the extracted core: 31.7 dB worst (slow_cold), 31.7 to 36.3 dB.

@@ -33,7 +33,7 @@ the bench, and every other cell from its schematic with the estimated wire loads
    * - `make residual-seeds`
      - channel, slow_cold
      - 30 fixed-seed samples
-     - RESIDUAL_RESULT (section 5)
+     - sigma 0.136 % FS, -0.243 to +0.321 % FS (section 5)
    * - `make crossings`
      - the shortest bench of each block at six crossings
      - 42
@@ -135,4 +135,32 @@ layout changes, gave 0.0175 % FS.
 5 Residual offset over 30 seeds
 ===============================
 
-RESIDUAL_TEXT
+The channel bench ran at slow_cold with 30 fixed-seed mismatch samples, once before the
+integrator's op-amp was resized (out folder build/records/residual_seeds_before) and once after
+(build/records/residual_seeds). In the first run the post of six runs failed on a missing scipy
+module and was rerun on their saved waveforms with the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before the resize
+     - After the resize
+   * - residual offset, sigma
+     - 0.154 % FS
+     - 0.136 % FS
+   * - residual offset, range
+     - -0.344 to +0.392 % FS
+     - -0.243 to +0.321 % FS
+   * - seeds outside +-0.2 % FS (stretch)
+     - 7 of 30
+     - 3 of 30
+   * - offset before trim, range
+     - -3.49 to +2.25 % FS
+     - -1.55 to +1.55 % FS
+   * - nominal devices, residual
+     - -0.130 % FS
+     - -0.076 % FS
+
+Every sample is within the specification's +-0.4 % FS. The decomposition into shares is in the
+design notes, section 2.

@@ -26,43 +26,82 @@ in the same run as each figure.
 
 ## 2 Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken from one `signoff run
-signoff/samsync.toml` of this tree on the machine described in section 5. The worst corner is
-given; corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
-125 C). The linearity figures are from `signoff sim signoff/samsync.toml linearity` of the same
-tree, because that bench's run in the whole run stopped on a measure later corrected.
+### 2.1 Specification rows
+
+Every figure below is from the CI run of this tree on a clean clone (section 5), that is one
+`signoff run` of each configuration. The charge amplifier sam_ca is simulated from its extracted
+layout (capacitance only), and every other cell from its schematic with estimated wire loads; the
+source column says which. The worst corner is given; corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C). Mismatch rows take five fixed seeds at each
+corner.
 
 | row | limit | figure, worst corner | bench | source | status |
 |---|---|---|---|---|---|
-| function_typical, five-point nonlinearity | ≤ 1.0 % FS | 0.33 % FS, tt | transfer | schematic | met |
-| function, offset on nominal devices | ±0.4 % FS | 0.18 % FS, slow_cold | channel | schematic | met |
-| nonlinearity, seven points | ≤ 1.0 % FS | 1.04 % FS, slow_cold (0.27 tt, 0.18 fast_hot) | linearity | schematic | missed, pending |
-| residual_offset, 5 seeds a corner | ±0.4 % FS | 0.33 % FS, slow_cold seed 1 | channel | schematic | met |
-| offset before trim (printed) | none | −1.34 to +0.34 % FS | channel | schematic | stretch |
-| supply_ripple_shift | ±0.2 % FS | 0.098 % FS, slow_cold | ripple | schematic | met |
-| ca_psrr at 500 kHz | ≥ 20 dB | 23.6 dB, slow_cold | psrr | schematic | met |
-| ca_phase_margin | ≥ 55° | 58.2°, slow_cold | stability | schematic | met |
-| integrator_phase_margin | ≥ 55° | 76.7°, slow_cold | stability | schematic | met |
-| calibration_time | ≤ 150 µs | 129.0 µs | channel | schematic | met |
-| supply_power | ≤ 1.0 mW | 0.546 mW, tt | channel | schematic | met |
-| bias_startup | ≤ 16 µs | 0.24 µs, slow_cold | startup | schematic | met |
-| resolution (estimate from .noise) | ≤ 10 fF rms | 0.35 fF rms, slow_cold | noise | schematic | stretch, met |
-| residual_offset_stretch | ±0.2 % FS | 0.33 % FS, slow_cold seed 1 | channel | schematic | stretch, missed |
+| function_typical, five-point nonlinearity | ≤ 1.0 % FS | 0.030 % FS, tt | transfer | extracted sam_ca | met |
+| function, offset on nominal devices | ±0.4 % FS | 0.117 % FS, tt (−0.076 to 0.117) | channel | extracted sam_ca | met |
+| nonlinearity, seven points | ≤ 1.0 % FS | 0.088 % FS, slow_cold (0.018 to 0.088) | linearity | extracted sam_ca | met |
+| residual_offset, 5 seeds a corner | ±0.4 % FS | 0.321 % FS, slow_cold seed 3 (−0.037 to 0.321) | channel | extracted sam_ca | met |
+| offset before trim, measured (printed) | none | −1.55 to +0.44 % FS | channel | extracted sam_ca | stretch |
+| supply_ripple_shift | ±0.2 % FS | −0.169 % FS, slow_cold | ripple | extracted sam_ca | met |
+| ca_psrr at 500 kHz, in the channel | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
+| ca_psrr at 500 kHz, sam_ca alone (samsync_ca) | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
+| ca_phase_margin | ≥ 55° | 65.1°, slow_cold | stability | extracted sam_ca | met |
+| integrator_phase_margin | ≥ 55° | 67.6°, fast_hot | stability | schematic | met |
+| calibration_time | ≤ 150 µs | 129.6 µs, fast_hot | channel | extracted sam_ca | met |
+| supply_power | ≤ 1.0 mW | 0.799 mW, tt | channel | extracted sam_ca | met |
+| bias_startup | ≤ 16 µs | 0.32 µs, slow_cold | startup | extracted sam_ca | met |
+| resolution (estimate from .noise) | ≤ 10 fF rms | 0.18 fF rms, slow_cold | noise | extracted sam_ca | stretch, met |
+| residual_offset_stretch | ±0.2 % FS | 0.321 % FS, slow_cold seed 3 | channel | extracted sam_ca | stretch, missed |
 | logic_reset | 0 outputs | 0 | logic (Icarus) | RTL | met |
 | model_agreement, model_nonlinearity, logic_bench, flow rows | | not built | | | pending |
 | demod_ron (own row) | ≤ 2000 Ω | 1295 Ω, slow_cold | demod | schematic | met |
-| comparator_trip (own row) | ±0.1 mV | −0.132 mV, slow_cold | comparator | schematic | missed, pending |
-| integrator_null (own row, tt) | ±0.05 mV | −0.007 mV, tt | integ_null | schematic | met |
+| arm_skew (own row) | ≤ 0.5 ns | 0.081 ns, fast_hot | exc | schematic | met |
+| cal_pair_skew (own row) | ≤ 0.5 ns | 0.080 ns, fast_hot | exc | schematic | met |
+| comparator_trip (own row) | ±0.1 mV | 0.0065 mV, fast_hot | comparator | schematic | met |
+| integrator_null (own row, tt) | ±0.05 mV | −0.0026 mV, tt | integ_null | schematic | met |
 
-The main job, `make transfer`, calibrates to code 33 at tt and gives the five outputs below
-(OUT − VCM, from the transfer bench of the same run). doc/transfer.png plots them against the
+The offset before trim is measured in each run from the residues of the first two trials,
+converted with the integrator's time constant and the full scale fitted in the same run.
+
+The main job, `make transfer`, calibrates to code 32 at tt and gives the five outputs
+below (OUT − VCM, from the transfer bench of the CI run). doc/transfer.png plots them against the
 least-squares line and the ideal line of the nominal chain.
 
 | x | −1 | −0.5 | 0 | 0.5 | 1 |
 |---|---|---|---|---|---|
-| OUT − VCM (mV) | −421.70 | −212.53 | −0.003 | 212.54 | 421.64 |
+| OUT − VCM (mV) | −409.71 | −204.76 | 0.48 | 205.73 | 410.73 |
 
 ![transfer at tt](doc/transfer.png)
+
+### 2.2 Drawn core
+
+sam_ca is drawn by layout/sam_ca.tcl: the op-amp with a common-centroid, interdigitated input
+pair between dummies in a guard ring, the eight Cf units and the 6-bit trim array in one MIM array
+with dummies around it, Rf and the reset resistor as high-resistance poly serpentines, the reset
+switch, and the plate drivers with their RC-filtered supply. The table gives the checks of the
+CI run.
+
+| check | result |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | no violation |
+| LVS (netgen) | 211 devices and 18 ports match |
+| area | 76,943 µm² (315.6 µm × 243.8 µm) |
+| extracted wiring | 3,252 fF in all, of which 453 fF lies between ca_out and sens beside the 10 pF of Cf |
+| faults | a Cf of 1 pF in the schematic and one finger of the input pair on the wrong drain, both caught by LVS |
+
+The extraction lowered the charge amplifier's phase margin at slow_cold from 69° to 52.7° in the
+first drawing; the design notes (section 1.26) give the three attempts that brought it back to
+65.1°.
+
+![sam_ca layout](doc/sam_ca_layout.png)
+
+### 2.3 Records
+
+The runs too long for CI (section 4) were each run once. doc/crossings.rst gives the shortest
+bench of every block at six crossings of process, supply, temperature and passives, where every
+row of the block benches holds. doc/records.rst gives the trim-step sweep, the comparator under
+200 mismatch samples (sigma 0.163 mV), the long-window check of the fitted levels, and the
+residual offset over 30 seeds at slow_cold.
 
 ## 3 Tools
 
@@ -107,12 +146,13 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 
 ## 5 Simulation cost
 
-The whole `signoff run` took 27.7 minutes on 8 cores and 155 CPU-minutes, fault phase included
-(one fault, rerun of the transfer bench in 450 s), and `.ci/run` on a clean clone took 25.9
-minutes and 142 CPU-minutes. This is over the plan's 100 CPU-minutes for
-the main phase, and stands in signoff/pending. The channel bench simulates 330 µs in about 270
-CPU-seconds at tt, so about 0.8 CPU-s per simulated µs with the logic in d_cosim. The CPU
-figures were read with the machine shared by other simulations, which inflates them somewhat.
+`.ci/run` on a clean clone with an empty HOME passed (samsync OPEN, samsync_ca PASS) in 31.8
+minutes on 8 cores and 168 CPU-minutes (user and system time of all its processes, read with
+GNU time), with a 30-seed record run sharing the machine. This is over the plan's 120
+CPU-minutes and stands in signoff/pending. The channel bench simulates 281.5 µs in 330 to 420
+CPU-seconds at slow_cold, 1.1 to 1.5 CPU-s per simulated µs, and the locked sample counts ask
+for 18 channel runs. Against the schematic core, the extracted sam_ca adds 27 % to a channel run
+and the comparator's hold logic 12 % (design notes, section 1.32).
 
 The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
 through reset and for the 20 µs wait after release (signal settle), and the startup bench shows
