@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic layout test pytest signoff transfer clean records crossings long-windows \
-        trim-step residual-seeds comparator-mismatch
+        trim-step residual-seeds comparator-mismatch plots
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic
@@ -96,6 +96,30 @@ signoff: netlist rtl layout
 transfer: netlist rtl layout
 	signoff sim signoff/samsync.toml transfer --corner tt | tee build/transfer.log
 	$(PYTHON) scripts/plot_transfer.py build/signoff/samsync.sim.transfer/spec/transfer/tt doc/transfer.png
+
+# ------------------------------------------------------------------
+# Datasheet curves at typical
+# ------------------------------------------------------------------
+# MODEL_RUN is the folder where the model bench left sweep.dat. It is
+# checked first, so that a missing sweep stops the target before the
+# five CPU-minutes of the channel run.
+MODEL_RUN  ?= build/plots/model
+PLOT       := $(PYTHON) scripts/plot_datasheet.py
+
+plots: netlist rtl layout
+	@test -f $(MODEL_RUN)/sweep.dat || { echo "plots: $(MODEL_RUN)/sweep.dat is missing;" \
+	    "run the model bench into that folder or set MODEL_RUN" >&2; exit 1; }
+	@mkdir -p build/plots
+	signoff sim signoff/samsync_ca.toml psrr --corner tt -j 1 --out build/plots/psrr_ca \
+	    | tee build/plots/psrr_ca.log
+	signoff sim signoff/samsync.toml stability --corner tt -j 1 --out build/plots/stability \
+	    | tee build/plots/stability.log
+	signoff sim signoff/samsync.toml channel --corner tt --samples 0 -j 1 --out build/plots/channel \
+	    | tee build/plots/channel.log
+	$(PLOT) psrr        build/plots/psrr_ca/spec/psrr/tt          doc/psrr_ca.png
+	$(PLOT) loop_gain   build/plots/stability/spec/stability/tt   doc/loop_gain.png
+	$(PLOT) calibration build/plots/channel/spec/channel/tt       doc/calibration.png
+	$(PLOT) linearity   $(MODEL_RUN)/sweep.dat                    doc/linearity_model.png
 
 # ------------------------------------------------------------------
 # Records, outside CI

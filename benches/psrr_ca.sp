@@ -89,6 +89,11 @@ echo "ca_psrr_code63_db = $&psrr_hi"
 echo "ca_psrr_code0_db = $&psrr_lo"
 echo "ca_psrr_db = $&ca_psrr"
 
+* supply gain curves for the datasheet
+let db_code63 = db(v(out_hi))
+let db_code0 = db(v(out_lo))
+wrdata psrr_ca.dat db_code63 db_code0
+
 * loop gain at 500 kHz by Tian's method, supply quiet
 alterparam supply_ac = 0
 alterparam probe_v = 1

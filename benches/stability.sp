@@ -103,6 +103,10 @@ let ph_ca_op = 180 / pi * cph(t_ca_op)
 let ph_int_op = 180 / pi * cph(t_int_op)
 let ph_ca_rst = 180 / pi * cph(t_ca_rst)
 let ph_int_rst = 180 / pi * cph(t_int_rst)
+
+* loop gain curves for the datasheet
+wrdata loop_gain.dat db_ca_op ph_ca_op db_ca_rst ph_ca_rst db_int_op ph_int_op db_int_rst ph_int_rst
+
 meas ac fc_ca_op when db_ca_op=0 fall=last
 meas ac fc_int_op when db_int_op=0 fall=last
 meas ac fc_ca_rst when db_ca_rst=0 fall=last
