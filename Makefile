@@ -12,11 +12,11 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl logic layout test pytest signoff transfer clean records crossings long-windows \
+.PHONY: all netlist rtl logic logic-check layout test pytest signoff transfer clean records crossings long-windows \
         trim-step residual-seeds comparator-mismatch
 .DELETE_ON_ERROR:
 
-all: netlist rtl logic
+all: netlist rtl logic-check
 
 # ------------------------------------------------------------------
 # Schematic netlists
@@ -60,12 +60,28 @@ doc/sam_ca_layout.png: build/layout/sam_ca.gds layout/render.py
 # ------------------------------------------------------------------
 # Calibration logic
 # ------------------------------------------------------------------
+VERILATOR  ?= verilator
+VFLAGS     := --binary --timing --no-sched-zero-delay -j 2 \
+              -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1"
+LOGIC_LOGS := build/rtl/tb_sam_ctrl.log build/rtl/tb_logic.log
+
 # sam_ctrl.vvp is what the channel benches load through d_cosim
 rtl: build/rtl/sam_ctrl.vvp
 
-logic: build/rtl/tb_sam_ctrl.vvp
-	$(VVP) -n $< | tee build/rtl/tb_sam_ctrl.log
-	! grep -q FAIL build/rtl/tb_sam_ctrl.log
+# logic prints the figures for signoff whatever the checks find, so that a
+# planted fault shows as a figure; logic-check fails on any FAIL.
+logic: build/rtl/tb_sam_ctrl.vvp build/rtl/tb_logic/Vtb_logic
+	timeout 600 $(VVP) -n build/rtl/tb_sam_ctrl.vvp | tee build/rtl/tb_sam_ctrl.log
+	timeout 600 build/rtl/tb_logic/Vtb_logic | tee build/rtl/tb_logic.log
+	grep -Eq '^reset_unknowns = [0-9]+$$' build/rtl/tb_sam_ctrl.log \
+	    || { echo "logic: the Icarus bench printed no reset_unknowns"; exit 1; }
+	grep -Eq '^bench_failures = [0-9]+$$' build/rtl/tb_logic.log \
+	    || { echo "logic: the Verilator bench printed no bench_failures"; exit 1; }
+
+logic-check: logic
+	! grep -q FAIL $(LOGIC_LOGS)
+	grep -qx 'reset_unknowns = 0' build/rtl/tb_sam_ctrl.log
+	grep -qx 'bench_failures = 0' build/rtl/tb_logic.log
 
 build/rtl/sam_ctrl.vvp: rtl/sam_ctrl.sv
 	@mkdir -p build/rtl
@@ -75,10 +91,18 @@ build/rtl/tb_sam_ctrl.vvp: rtl/sam_ctrl.sv rtl/tb_sam_ctrl.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s tb_sam_ctrl -o $@ $^
 
+# Verilator skips an unchanged model and leaves the binary's time alone,
+# so the binary is touched to keep make from rebuilding it every run.
+build/rtl/tb_logic/Vtb_logic: rtl/tb_logic.sv rtl/sam_ctrl.sv rtl/sam_channel.sv
+	@mkdir -p build/rtl
+	$(VERILATOR) $(VFLAGS) --Mdir build/rtl/tb_logic --top-module tb_logic $^ \
+	    > build/rtl/tb_logic.build.log 2>&1 || { cat build/rtl/tb_logic.build.log; exit 1; }
+	touch $@
+
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
-test: pytest logic signoff
+test: pytest logic-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -106,11 +106,11 @@ residual offset over 30 seeds at slow_cold.
 ## 3 Tools
 
 The project needs ngspice 45 with its ivlng support (d_cosim), xschem, Magic, Netgen and KLayout,
-Icarus Verilog, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
-command `signoff`. The SKY130 kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges every figure
-against the specification; the last line of its output is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
-signoff/pending.
+Icarus Verilog, Verilator 5 with --timing, GNU make, Python 3 with numpy, scipy, matplotlib and
+pytest, and the sign-off command `signoff`. The SKY130 kit is read from `$PDK_ROOT/$PDK`.
+`signoff run` judges every figure against the specification; the last line of its output is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list of open items, signoff/pending.
 
 ## 4 Use
 
@@ -119,7 +119,7 @@ On a fresh machine two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make transfer` | builds the netlists, the layout and the logic, runs the whole channel at typical (calibration from reset release, then x = −1, −0.5, 0, 0.5, 1), prints the table and writes doc/transfer.png against the least-squares line |
-| `make test` | what CI runs: pytest, the logic's Icarus bench, then `signoff run` on each configuration in signoff/ |
+| `make test` | what CI runs: pytest, the logic's benches (`make logic-check`), then `signoff run` on each configuration in signoff/ |
 
 Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/xschem/. The
 charge amplifier sam_ca is drawn by the Magic script layout/sam_ca.tcl, which `make layout` runs
@@ -128,6 +128,11 @@ rtl/sam_ctrl.sv, and the benches are plain ngspice decks in benches/. While desi
 signoff/samsync.toml BENCH --corner tt` runs one bench at one corner. The benches cosim and
 opamp_offset hold no row of the specification, so `signoff run` does not run them; they are design
 aids for `signoff sim` (opamp_offset with `--samples 300`).
+
+The logic is tested alone in Icarus (rtl/tb_sam_ctrl.sv) and around the real-number model of the
+channel, rtl/sam_channel.sv, in Verilator (rtl/tb_logic.sv). `make logic` runs both and prints
+their figures for the sign-off bench logic even when checks fail, while `make logic-check` fails
+on any failed check.
 
 Two configurations are signed off. signoff/samsync.toml holds the whole channel, with sam_ca from
 its extracted layout and every other cell from its schematic. signoff/samsync_ca.toml holds the
