@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl logic layout test pytest signoff transfer clean records crossings long-windows \
+.PHONY: all netlist rtl logic layout flow test pytest signoff transfer clean records crossings long-windows \
         trim-step residual-seeds comparator-mismatch
 .DELETE_ON_ERROR:
 
@@ -74,6 +74,22 @@ build/rtl/sam_ctrl.vvp: rtl/sam_ctrl.sv
 build/rtl/tb_sam_ctrl.vvp: rtl/sam_ctrl.sv rtl/tb_sam_ctrl.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s tb_sam_ctrl -o $@ $^
+
+# ------------------------------------------------------------------
+# Calibration logic through the stock flow
+# ------------------------------------------------------------------
+# The script prints the route violations and the worst slacks of both
+# library corners as its last three lines.
+FLOW_GDS   := build/flow/results/sky130hd/sam_ctrl/base/6_final.gds
+
+flow:
+	scripts/flow.sh
+
+$(FLOW_GDS): rtl/sam_ctrl.sv flow/config.mk flow/sam_ctrl.sdc scripts/flow.sh
+	scripts/flow.sh
+
+doc/sam_ctrl_layout.png: $(FLOW_GDS) flow/render.py
+	$(PYTHON_EXE) flow/render.py $< $@
 
 # ------------------------------------------------------------------
 # Tests and sign-off

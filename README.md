@@ -53,7 +53,7 @@ corner.
 | resolution (estimate from .noise) | ≤ 10 fF rms | 0.18 fF rms, slow_cold | noise | extracted sam_ca | stretch, met |
 | residual_offset_stretch | ±0.2 % FS | 0.321 % FS, slow_cold seed 3 | channel | extracted sam_ca | stretch, missed |
 | logic_reset | 0 outputs | 0 | logic (Icarus) | RTL | met |
-| model_agreement, model_nonlinearity, logic_bench, flow rows | | not built | | | pending |
+| model_agreement, model_nonlinearity, logic_bench | | not built | | | pending |
 | demod_ron (own row) | ≤ 2000 Ω | 1295 Ω, slow_cold | demod | schematic | met |
 | arm_skew (own row) | ≤ 0.5 ns | 0.081 ns, fast_hot | exc | schematic | met |
 | cal_pair_skew (own row) | ≤ 0.5 ns | 0.080 ns, fast_hot | exc | schematic | met |
@@ -103,11 +103,33 @@ row of the block benches holds. doc/records.rst gives the trim-step sweep, the c
 200 mismatch samples (sigma 0.163 mV), the long-window check of the fitted levels, and the
 residual offset over 30 seeds at slow_cold.
 
+### 2.4 Calibration logic through the stock flow
+
+sam_ctrl is synthesised, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow. The
+flow repairs timing against two libraries, ss at 1.60 V and −40 °C and ff at 1.95 V and −40 °C,
+because at 1.60 V the cells are slower cold than at 100 °C. The routed block is then timed with
+each library alone and a 5 % derate. It holds 27 registers in 168 cells with taps and buffers, on
+a 63.5 µm × 63.5 µm die at 45 % utilisation. The table gives the figures of `signoff sim
+signoff/samsync.toml flow` on this tree, from the routed layout with the flow's extracted wiring.
+
+| row | limit | figure, worst library | status |
+|---|---|---|---|
+| flow_violations | 0 | 0 detailed-route violations | met |
+| flow_setup_slack | ≥ 0 ns | 45.56 ns, ss | met |
+| flow_hold_slack | ≥ 0 ns | 0.097 ns, ff | met |
+
+The setup figure is set by the outputs, each of which must settle within 50 ns of the clock edge
+that launches it. The hold figure sits just under the flow's hold repair margin of 0.1 ns, on the
+shortest register loops.
+
+![sam_ctrl layout](doc/sam_ctrl_layout.png)
+
 ## 3 Tools
 
 The project needs ngspice 45 with its ivlng support (d_cosim), xschem, Magic, Netgen and KLayout,
-Icarus Verilog, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
-command `signoff`. The SKY130 kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges every figure
+Icarus Verilog, GNU make and GNU time, Python 3 with numpy, scipy, matplotlib and pytest,
+OpenROAD and Yosys with the stock OpenROAD flow at `$FLOW_HOME`, and the sign-off command
+`signoff`. The SKY130 kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges every figure
 against the specification; the last line of its output is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending.
@@ -133,6 +155,12 @@ Two configurations are signed off. signoff/samsync.toml holds the whole channel,
 its extracted layout and every other cell from its schematic. signoff/samsync_ca.toml holds the
 drawn core alone: DRC, LVS and extraction of sam_ca, its faults, and ca_psrr with sam_ca in the
 bench between its real loads.
+
+`make flow` runs the logic through the stock flow at $FLOW_HOME, with flow/config.mk and
+flow/sam_ctrl.sdc, into build/flow/ on two threads. It then times the routed block with the slow
+and the fast library in turn, and its last three lines are the route violations and the worst
+setup and hold slack, which the bench flow of signoff/samsync.toml judges. A run takes about
+1.5 minutes. `make doc/sam_ctrl_layout.png` draws the routed block.
 
 The runs too long for CI are Makefile targets, each run once and recorded.
 
