@@ -12,8 +12,8 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl logic logic-check layout test pytest signoff transfer clean records crossings long-windows \
-        trim-step residual-seeds comparator-mismatch plots
+.PHONY: all netlist rtl logic logic-check layout flow test pytest signoff transfer clean records crossings \
+        long-windows trim-step residual-seeds comparator-mismatch plots
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic-check
@@ -98,6 +98,22 @@ build/rtl/tb_logic/Vtb_logic: rtl/tb_logic.sv rtl/sam_ctrl.sv rtl/sam_channel.sv
 	$(VERILATOR) $(VFLAGS) --Mdir build/rtl/tb_logic --top-module tb_logic $^ \
 	    > build/rtl/tb_logic.build.log 2>&1 || { cat build/rtl/tb_logic.build.log; exit 1; }
 	touch $@
+
+# ------------------------------------------------------------------
+# Calibration logic through the stock flow
+# ------------------------------------------------------------------
+# The script prints the route violations and the worst slacks of both
+# library corners as its last three lines.
+FLOW_GDS   := build/flow/results/sky130hd/sam_ctrl/base/6_final.gds
+
+flow:
+	scripts/flow.sh
+
+$(FLOW_GDS): rtl/sam_ctrl.sv flow/config.mk flow/sam_ctrl.sdc scripts/flow.sh
+	scripts/flow.sh
+
+doc/sam_ctrl_layout.png: $(FLOW_GDS) flow/render.py
+	$(PYTHON_EXE) flow/render.py $< $@
 
 # ------------------------------------------------------------------
 # Tests and sign-off
