@@ -140,15 +140,10 @@ transfer: netlist rtl layout
 # ------------------------------------------------------------------
 # Datasheet curves at typical
 # ------------------------------------------------------------------
-# MODEL_RUN is the folder where the model bench left sweep.dat. It is
-# checked first, so that a missing sweep stops the target before the
-# five CPU-minutes of the channel run.
-MODEL_RUN  ?= build/plots/model
 PLOT       := $(PYTHON) scripts/plot_datasheet.py
+MODEL_RUN  := build/plots/model/spec/model/tt
 
 plots: netlist rtl layout
-	@test -f $(MODEL_RUN)/sweep.dat || { echo "plots: $(MODEL_RUN)/sweep.dat is missing;" \
-	    "run the model bench into that folder or set MODEL_RUN" >&2; exit 1; }
 	@mkdir -p build/plots
 	signoff sim signoff/samsync_ca.toml psrr --corner tt -j 1 --out build/plots/psrr_ca \
 	    | tee build/plots/psrr_ca.log
@@ -156,10 +151,13 @@ plots: netlist rtl layout
 	    | tee build/plots/stability.log
 	signoff sim signoff/samsync.toml channel --corner tt --samples 0 -j 1 --out build/plots/channel \
 	    | tee build/plots/channel.log
+	signoff sim signoff/samsync.toml model --corner tt -j 1 --out build/plots/model \
+	    | tee build/plots/model.log
 	$(PLOT) psrr        build/plots/psrr_ca/spec/psrr/tt          doc/psrr_ca.png
 	$(PLOT) loop_gain   build/plots/stability/spec/stability/tt   doc/loop_gain.png
 	$(PLOT) calibration build/plots/channel/spec/channel/tt       doc/calibration.png
 	$(PLOT) linearity   $(MODEL_RUN)/sweep.dat                    doc/linearity_model.png
+	$(PLOT) offsets     $(MODEL_RUN)/offsets.dat                  doc/offsets_model.png
 
 # ------------------------------------------------------------------
 # Records, outside CI

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from channel_post import NAMES, rising_edge, settled_points
-from measure import PERIOD, MeasureError, full_scale_v, nonlinearity_pct, read_wrdata
+from measure import PERIOD, MeasureError, full_scale_v, nonlinearity_pct, read_wrdata, settled_value
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rtl/sam_ctrl.sv", "rtl/sam_channel.sv", "rtl/sam_model_run.sv"]
@@ -22,6 +22,11 @@ SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 STATE_START_US = {"cal32": 11.0, "cal40": 21.0, "zero": 31.0, "half": 41.0, "one": 51.0}
 STATE_WINDOW_US = (5.0, 9.0)
 SENSOR_FS_FF = 4000.0
+
+# integrator step of model_integ.sp: rest, settling step, and its drive
+INTEG_REST_S = (8e-6, 70e-6)
+INTEG_STEP_S = (74e-6, 148e-6)
+INTEG_DRIVE_S = (120e-6, 148e-6)
 
 # sensor steps of model_channel.sp
 CHANNEL_STEPS_US = [(181.5, 0.5), (246.5, 1.0)]
@@ -163,6 +168,24 @@ def edge_slew_v_us(time, ca_out, start, stop):
     return 1e-6 * float(np.mean(slopes))
 
 
+def integrator(path, vdd):
+    """Gain, time constant and offset of the lossy integrator from its step in model_integ.sp.
+
+    The gain keeps the sign that the demodulator's dm phase gives it.
+    """
+    time, wave = read_wrdata(path, ["out", "vcm", "ca_out", "dm", "dmb"])
+    output = wave["out"] - wave["vcm"]
+    rest, _ = settled_value(time, output, *INTEG_REST_S)
+    level, tau = settled_value(time, output, *INTEG_STEP_S)
+    if not np.isfinite(tau):
+        raise MeasureError("the integrator step shows no settling")
+    drive = demodulated(time, wave["ca_out"], wave["vcm"], wave["dm"], wave["dmb"], vdd, *INTEG_DRIVE_S)
+    gain = (level - rest) / drive
+    if not 0.5 < abs(gain) < 5.0:
+        raise MeasureError(f"integrator gain {gain:.4g} is out of range")
+    return {"gain_signed": gain, "int_gain": abs(gain), "int_tau_ns": 1e9 * tau, "int_offset_v": rest}
+
+
 # ------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------
@@ -265,13 +288,10 @@ def main(argv=None):
         binary = build_model(work)
         channel_job.result()
 
-    # integrator and supply rejection
-    gain = echoed(logs["integ"], "dm_high") * echoed(logs["integ"], "int_gain_raw")
-    parameters = {"vdd_dc": vdd,
-                  "int_gain": abs(gain),
-                  "int_tau_ns": 1e9 / (2 * np.pi * echoed(logs["integ"], "int_pole_hz")),
-                  "int_offset_v": echoed(logs["integ"], "int_offset_v"),
-                  "psrr_gain": 10 ** (-echoed(logs["psrr"], "ca_psrr_db") / 20)}
+    # integrator, running on the real clock, and supply rejection
+    parameters = integrator(os.path.join(work, "model_integ.dat"), vdd)
+    gain = parameters.pop("gain_signed")
+    parameters.update({"vdd_dc": vdd, "psrr_gain": 10 ** (-echoed(logs["psrr"], "ca_psrr_db") / 20)})
 
     # front end, demodulated with the sign that the integrator gives it
     names = ["ca_out", "vcm", "dm", "dmb"]
@@ -283,8 +303,9 @@ def main(argv=None):
     parameters.update(front_end(levels, vdd))
     edge_slew = edge_slew_v_us(time, wave["ca_out"], 1e-6 * (STATE_START_US["one"] + 5.0),
                                1e-6 * (STATE_START_US["one"] + 9.0))
+    # no compression between x = 0.5 and 1: the slew term is left out
     if not np.isfinite(parameters["slew_v_us"]):
-        parameters["slew_v_us"] = 1e6
+        parameters["slew_v_us"] = 1e9
 
     # transistors
     ttime, twave = read_wrdata(os.path.join(work, "wave.dat"), NAMES)

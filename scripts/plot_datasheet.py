@@ -19,6 +19,8 @@ DPI        = 90
 PSRR_AT    = 500e3
 PSRR_LIMIT = -20.0
 NL_LIMIT   = 1.0
+RESIDUAL_LIMIT  = 0.4
+RESIDUAL_STRETCH = 0.2
 
 PSRR_CASES = {"code63": "code 63, phi high", "code0": "code 0, phi low"}
 LOOP_STATES = {
@@ -289,18 +291,58 @@ def plot_linearity(sweep, png):
     save(figure, png)
 
 
+def read_offsets(path):
+    """Offset sweep: a header line 'offset_lsb residual_pct', then one row per offset."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}") from err
+    header = lines[0].split() if lines else []
+    if header != ["offset_lsb", "residual_pct"]:
+        raise MeasureError(f"{path}: header {' '.join(header)!r}, expected 'offset_lsb residual_pct'")
+    try:
+        rows = np.loadtxt([line for line in lines[1:] if line.strip()], ndmin=2)
+    except ValueError as err:
+        raise MeasureError(f"{path}: {err}") from err
+    if rows.shape[0] < 3 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: expected at least three rows of two finite numbers")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: offsets must rise")
+    return rows[:, 0], rows[:, 1]
+
+
+def plot_offsets(path, png):
+    offset, residual = read_offsets(path)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(offset, residual, ".-", color="tab:blue", ms=3, lw=0.8,
+              label=f"residual {residual.min():+.3f} to {residual.max():+.3f} % FS")
+    for limit, style in ((RESIDUAL_LIMIT, "--"), (RESIDUAL_STRETCH, ":")):
+        for sign in (1, -1):
+            axis.axhline(sign * limit, color="tab:red", ls=style, lw=1)
+    axis.axhline(0, color="grey", lw=0.5)
+    axis.set_xlabel("channel offset before trim (LSB)")
+    axis.set_ylabel("OUT - VCM after calibration (% FS)")
+    axis.set_ylim(-1.2 * RESIDUAL_LIMIT, 1.2 * RESIDUAL_LIMIT)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="lower center")
+    run = os.path.relpath(os.path.dirname(os.path.abspath(path)))
+    axis.set_title(f"channel model, offset swept in {offset[1] - offset[0]:.2f} LSB steps\nrun {run}", fontsize=8)
+    save(figure, png)
+
+
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("curve", choices=["psrr", "loop_gain", "calibration", "linearity"])
-    parser.add_argument("source", help="run folder, or the sweep file for linearity")
+    parser.add_argument("curve", choices=["psrr", "loop_gain", "calibration", "linearity", "offsets"])
+    parser.add_argument("source", help="run folder, or the sweep file for linearity and offsets")
     parser.add_argument("png")
     args = parser.parse_args(argv)
     draw = {"psrr": plot_psrr, "loop_gain": plot_loop_gain, "calibration": plot_calibration,
-            "linearity": plot_linearity}[args.curve]
+            "linearity": plot_linearity, "offsets": plot_offsets}[args.curve]
     draw(args.source, args.png)
 
 

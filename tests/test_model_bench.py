@@ -166,3 +166,42 @@ def test_model_run_with_garbled_schedule_fails(tmp_path):
     binary = model_bench.build_model(str(tmp_path))
     with pytest.raises(MeasureError):
         model_bench.run_model(binary, str(tmp_path), "backwards", [(10.0, 0, 0.0, 0.0), (5.0, -1, 0.0, 0.0)], {})
+
+
+# ------------------------------------------------------------------
+# Integrator step
+# ------------------------------------------------------------------
+
+def integrator_record(path, gain, offset, tau=16e-6, amplitude=0.2, swap=False):
+    """model_integ.dat: ca_out steps from vcm to a square of +-amplitude at 70 us, positive
+    while dm is high unless swapped, and OUT rises by gain * amplitude."""
+    time = np.arange(0, 150e-6, 1e-9)
+    phase = (time % PERIOD) < PERIOD / 2
+    dm = np.where(phase, VDD, 0.0)
+    dmb = VDD - dm
+    if swap:
+        dm, dmb = dmb, dm
+    vcm = np.full_like(time, 0.9)
+    on = time >= 70e-6
+    ca_out = vcm + np.where(on, np.where(phase, amplitude, -amplitude), 0.0)
+    out = vcm + offset + np.where(on, gain * amplitude * (1 - np.exp(-(time - 70e-6) / tau)), 0.0)
+    columns = [time, out, time, vcm, time, ca_out, time, dm, time, dmb]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_integrator_gain_offset_and_tau(tmp_path):
+    integrator_record(tmp_path / "i.dat", 1.25, -0.4e-3)
+    found = model_bench.integrator(str(tmp_path / "i.dat"), VDD)
+    assert found["gain_signed"] == pytest.approx(1.25, rel=2e-3)
+    assert found["int_offset_v"] == pytest.approx(-0.4e-3, abs=2e-6)
+    assert found["int_tau_ns"] == pytest.approx(16000, rel=0.02)
+
+
+def test_integrator_gain_takes_the_demodulator_sign(tmp_path):
+    integrator_record(tmp_path / "i.dat", 1.25, 0.0, swap=True)
+    assert model_bench.integrator(str(tmp_path / "i.dat"), VDD)["gain_signed"] == pytest.approx(-1.25, rel=2e-3)
+
+
+def test_integrator_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.integrator(str(tmp_path / "none.dat"), VDD)

@@ -199,3 +199,26 @@ def test_garbled_sweep(tmp_path, text):
 def test_missing_sweep(tmp_path):
     with pytest.raises(MeasureError):
         sheet.plot_linearity(tmp_path / "sweep.dat", tmp_path / "lin.png")
+
+
+def test_offset_sweep_reads_and_plots(tmp_path):
+    offset = np.round(np.arange(-3, 3.001, 0.05), 3)
+    residual = 0.23 * (np.ceil(offset - 0.5) - offset)
+    path = tmp_path / "offsets.dat"
+    path.write_text("offset_lsb residual_pct\n" + "".join(f"{o} {r}\n" for o, r in zip(offset, residual)))
+    read_offset, read_residual = sheet.read_offsets(path)
+    assert len(read_offset) == 121 and read_residual[0] == pytest.approx(residual[0])
+    sheet.plot_offsets(path, tmp_path / "offsets.png")
+    assert is_small_png(tmp_path / "offsets.png")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "offset residual\n0 0\n1 0\n2 0\n",
+    "offset_lsb residual_pct\n0 0\n1 nan\n2 0\n",
+    "offset_lsb residual_pct\n0 0\n2 0\n1 0\n",
+])
+def test_garbled_offset_sweep(tmp_path, text):
+    (tmp_path / "offsets.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        sheet.read_offsets(tmp_path / "offsets.dat")
