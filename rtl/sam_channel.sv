@@ -90,22 +90,25 @@ module sam_channel (
     // -----------------------------------------------------------------
     // Integrator, one phase at a time
     // -----------------------------------------------------------------
-    // Lossy: OUT settles to G u + Vout,os with Rint Cint. With both Rint open it
-    // integrates u and the offset's input equivalent at 1 / (Rin Cint), where
-    // Rin Cint = Rint Cint / G, so that after T = Rint Cint the two nulls agree. The excitation stops while the
-    // clock is held, so the input counts for one phase at most.
+    // The op-amp offset Vos is taken from the lossy output offset, which is
+    // Vos (1 + G). Lossy: OUT settles to G u + Vos (1 + G) with Rint Cint. In
+    // reset OUT follows Vos. With both Rint open, u and Vos integrate at
+    // 1 / (Rin Cint), where Rin Cint = Rint Cint / G, so the trial null equals the
+    // operating null only where the trial T equals Rint Cint. The excitation
+    // stops while the clock is held, so the input counts for one phase at most.
     real last_edge_ns = 0.0;
 
     task automatic advance(input real elapsed_ns);
-        real driven_ns, input_v, target_v, rate_ns;
-        driven_ns = elapsed_ns < half_period_ns ? elapsed_ns : half_period_ns;
-        input_v   = demodulated_v() + ripple_v();
-        rate_ns   = int_tau_ns / int_gain;
+        real driven_ns, input_v, vos_v, rin_cint_ns, target_v;
+        driven_ns   = elapsed_ns < half_period_ns ? elapsed_ns : half_period_ns;
+        input_v     = demodulated_v() + ripple_v();
+        vos_v       = int_offset_v / (1.0 + int_gain);
+        rin_cint_ns = int_tau_ns / int_gain;
 
         if (int_rst)
-            out_v = 0.0;
+            out_v = vos_v;
         else if (cal)
-            out_v = out_v + (input_v * driven_ns + int_offset_v / int_gain * elapsed_ns) / rate_ns;
+            out_v = out_v + (input_v * driven_ns + vos_v * elapsed_ns) / rin_cint_ns;
         else begin
             target_v = int_gain * input_v + int_offset_v;
             out_v    = target_v + (out_v - target_v) * $exp(-driven_ns / int_tau_ns);

@@ -205,3 +205,16 @@ def test_integrator_gain_takes_the_demodulator_sign(tmp_path):
 def test_integrator_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.integrator(str(tmp_path / "none.dat"), VDD)
+
+
+def test_model_integrator_offset_in_reset_and_operation(tmp_path):
+    binary = model_bench.build_model(str(tmp_path))
+    offset = {"slew_v_us": 1e9, "int_offset_v": 2.25e-3}
+
+    # in reset OUT follows Vos = 2.25 mV / (1 + 1.25); in operation the trim nulls it to
+    # within half a code, 1.25 * 1.8 * 4 fF / 20 pF = 0.45 mV
+    trace = model_bench.run_model(binary, str(tmp_path), "vos", [(0.0, 0, 0.0, 0.0), (19.0, 1, 0.0, 0.0),
+                                  (560.0, -1, 0.0, 0.0)], offset)
+    assert model_bench.value_before(trace, 18.0) == pytest.approx(1e-3, rel=1e-6)
+    assert abs(model_bench.value_before(trace, 559.0)) <= 0.45e-3 + 1e-9
+    assert int(trace["code"][-1]) != 32

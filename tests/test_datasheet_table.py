@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------
+# test_datasheet_table.py    characteristics table from run values
+# ------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import datasheet_table
+from measure import MeasureError
+
+CONFIG = """kind = "models"
+[[corner]]
+name = "tt"
+[[corner]]
+name = "slow_cold"
+[[corner]]
+name = "fast_hot"
+[[spec]]
+name = "nonlinearity"
+figure = "linearity.nonlinearity_pct"
+max = 1.0
+unit = "% FS"
+about = "seven values of x"
+[[spec]]
+name = "offset"
+figure = "channel.offset_pct"
+min = -0.4
+max = 0.4
+unit = "% FS"
+[[spec]]
+name = "model_nonlinearity"
+figure = "model.nonlinearity_pct"
+max = 1.0
+[[spec]]
+name = "demod_ron"
+figure = "demod.ron_max_ohm"
+max = 2000
+[[spec]]
+name = "stretch_offset"
+figure = "channel.offset_pct"
+min = -0.2
+max = 0.2
+stretch = true
+"""
+
+
+def write(tmp_path, rows):
+    config = tmp_path / "c.toml"
+    config.write_text(CONFIG)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in rows))
+    return str(config), str(values)
+
+
+ROWS = ["nonlinearity,tt,0.03,% FS,schematic", "nonlinearity,slow_cold,0.088,% FS,schematic",
+        "nonlinearity,fast_hot,0.05,% FS,schematic",
+        "offset,tt,0.1,% FS,schematic", "offset,slow_cold/seed3,0.321,% FS,schematic",
+        "offset,fast_hot,-0.2,% FS,schematic",
+        "model_nonlinearity,tt,0.04,% FS,schematic", "demod_ron,slow_cold,1295,ohm,schematic",
+        "stretch_offset,tt,0.1,% FS,schematic", "stretch_offset,slow_cold/seed3,0.321,% FS,schematic"]
+
+
+def cells(text, name):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {name}")
+    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 9]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_typical_greatest_in_either_order(tmp_path, order):
+    text = datasheet_table.table([write(tmp_path, ROWS[::order])], "run A")
+    assert cells(text, "nonlinearity")[1:5] == ["<= 1", "0.03", "0.03", "0.088"]
+    assert cells(text, "offset")[2:5] == ["-0.2", "0.1", "0.321"]
+
+
+def test_sources_and_status(tmp_path):
+    text = datasheet_table.table([write(tmp_path, ROWS)], "run A")
+    assert cells(text, "nonlinearity")[6:] == ["extracted core", "met"]
+    assert cells(text, "model_nonlinearity")[6:] == ["model", "met"]
+    assert cells(text, "demod_ron")[3] == "--" and cells(text, "demod_ron")[6] == "schematic"
+    assert cells(text, "stretch_offset")[7] == "stretch, missed"
+    assert "run A" in text.splitlines()[0]
+
+
+def test_missed_limit_on_either_side(tmp_path):
+    rows = [r.replace("offset,fast_hot,-0.2", "offset,fast_hot,-0.5") for r in ROWS]
+    assert cells(datasheet_table.table([write(tmp_path, rows)], "r"), "offset")[7] == "missed"
+
+
+def test_missing_row_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet_table.table([write(tmp_path, [r for r in ROWS if not r.startswith("demod_ron")])], "r")
+
+
+@pytest.mark.parametrize("bad", ["demod_ron,nowhere,1295,ohm,schematic", "demod_ron,tt,fast,ohm,schematic"])
+def test_garbled_values_fail(tmp_path, bad):
+    with pytest.raises(MeasureError):
+        datasheet_table.table([write(tmp_path, ROWS + [bad])], "r")
+
+
+def test_missing_values_file_fails(tmp_path):
+    config, _ = write(tmp_path, ROWS)
+    with pytest.raises(MeasureError):
+        datasheet_table.table([(config, str(tmp_path / "none.csv"))], "r")
