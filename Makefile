@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic logic-check layout flow test pytest signoff transfer clean records crossings \
-        long-windows trim-step residual-seeds comparator-mismatch plots
+        long-windows trim-step residual-seeds comparator-mismatch plots datasheet-tables
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic-check
@@ -158,6 +158,19 @@ plots: netlist rtl layout
 	$(PLOT) calibration build/plots/channel/spec/channel/tt       doc/calibration.png
 	$(PLOT) linearity   $(MODEL_RUN)/sweep.dat                    doc/linearity_model.png
 	$(PLOT) offsets     $(MODEL_RUN)/offsets.dat                  doc/offsets_model.png
+
+# ------------------------------------------------------------------
+# Datasheet tables from a whole sign-off run
+# ------------------------------------------------------------------
+# RUN names the run in the tables, for example the CI run of a commit.
+RUN        ?= the signoff run in build/signoff
+TABLE      := $(PYTHON) scripts/datasheet_table.py
+
+datasheet-tables:
+	$(TABLE) --pair signoff/samsync.toml build/signoff/samsync/spec/values.csv \
+	    --pair signoff/samsync_ca.toml build/signoff/samsync_ca/spec/values.csv \
+	    --run "$(RUN)" doc/characteristics.rst
+	$(TABLE) --model-log build/samsync.signoff.log --run "$(RUN)" doc/model_parameters.rst
 
 # ------------------------------------------------------------------
 # Records, outside CI

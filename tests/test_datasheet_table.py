@@ -105,3 +105,21 @@ def test_missing_values_file_fails(tmp_path):
     config, _ = write(tmp_path, ROWS)
     with pytest.raises(MeasureError):
         datasheet_table.table([(config, str(tmp_path / "none.csv"))], "r")
+
+
+def test_model_table_from_signoff_lines(tmp_path):
+    keys = [key for key, _, _ in datasheet_table.MODEL_FIGURES]
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"model {corner}: " + ", ".join(f"{k}={i + scale}" for i, k in enumerate(keys)) + "\n"
+                           for corner, scale in (("fast_hot", 0.5), ("tt", 0.0), ("slow_cold", 0.25))))
+    text = datasheet_table.model_table(str(log), "run B")
+    lines = text.splitlines()
+    start = lines.index("   * - effective Cf")
+    assert lines[start + 2:start + 5] == ["     - 0", "     - 0.25", "     - 0.5"]
+
+
+def test_model_table_missing_corner_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("model tt: cf_ff=1\n")
+    with pytest.raises(MeasureError):
+        datasheet_table.model_table(str(log), "r")

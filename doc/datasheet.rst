@@ -1,0 +1,342 @@
+==================================================
+samsync: self-calibrating capacitive sensor readout
+==================================================
+
+1 Description
+=============
+
+samsync reads a differential capacitive MEMS sensor on SKY130 from a single 1.62 V to 1.98 V
+supply over -40 C to 125 C. On-chip drivers excite the sensor's two arms in antiphase with a
+0-to-VDD square wave at 500 kHz, so the signal charge is VDD (C1 - C2) and the output is
+ratiometric to the supply. A charge amplifier collects the difference charge, a transmission-gate
+demodulator commutes its output between the two inputs of a balanced lossy integrator, and the
+integrator's output is a DC voltage about VCM proportional to C1 - C2, with a 10 kHz bandwidth.
+
+At reset release a successive-approximation search sets a 6-bit MIM trim array at the
+charge-amplifier input so that the output sits at VCM for a balanced input. During the search the
+sensor drivers rest and an on-chip common-centroid 10 pF MIM pair is excited in their place, both
+integrator feedback resistors are opened, and a StrongARM comparator decides each bit after eight
+excitation cycles.
+
+Full scale (FS) is the change of OUT - VCM for C1 - C2 from 0 to 4 pF (x from 0 to +1). Every
+% FS figure in this datasheet divides by the full scale measured in the same run.
+
+2 Block diagram
+===============
+
+::
+
+               exp --50R--+-- C1 --+               +--------- sam_ca ----------+
+   clk --> sam_exc        |        +--- sens ------+ Cf || Rf, trim, sam_opamp +-- ca_out --> sam_demod --> sam_integ --+--> out
+               exn --50R--+-- C2 --+   sam_calcap -+                           |                                        |
+                 | phases, cal drives ------------> (10 pF + 10 pF, calibration only)                  sam_comp <-------+
+   rst_n --> sam_ctrl (SAR, SystemVerilog) <--------------------------------------------------------------- cmp
+                 +-- trim[5:0], cal, ca_rst, int_rst, strobe, settle, cal_done
+   sam_bias (beta multiplier with start-up) and sam_vcm (vcm, vcm_ca) feed every block
+
+The blocks are listed in the table below with the view that each is simulated from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Function
+     - Simulated as
+   * - sam_bias
+     - beta multiplier on high-resistance poly, start-up, enable on rst_n, output mirrors
+     - schematic
+   * - sam_vcm
+     - VCM divider and the filtered VCM_CA with its fast-settle switch
+     - schematic
+   * - sam_exc
+     - clock buffer, sensor and cal-pair drivers, non-overlapping demodulator and trim phases
+     - schematic
+   * - sam_ca
+     - charge amplifier: op-amp, Cf and Rf, resistive reset, 6-bit trim array and plate drivers
+     - extracted layout (capacitance only)
+   * - sam_calcap
+     - two 10 pF MIM capacitors in common centroid on sens
+     - schematic
+   * - sam_demod
+     - four transmission gates
+     - schematic
+   * - sam_integ
+     - balanced lossy integrator with Rint opened and Cint reset by the logic
+     - schematic
+   * - sam_comp
+     - StrongARM comparator with equal series R and MIM on both inputs, SR latch
+     - schematic
+   * - sam_ctrl
+     - reset synchroniser, wait, SAR search and sequencer
+     - RTL (d_cosim in the channel runs), routed on sky130_fd_sc_hd
+
+3 Pin description
+=================
+
+The channel top `samsync` has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Description
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V, shared with the excitation drivers and the logic
+   * - vss
+     - ground
+     -
+   * - clk
+     - input
+     - 500 kHz excitation and logic clock, 50 % duty
+   * - rst_n
+     - input
+     - active-low reset; the bias is enabled and calibration starts at its rising edge
+   * - exp, exn
+     - output
+     - antiphase square drives of the sensor's arms C1 and C2
+   * - sens
+     - input
+     - common node of the sensor, the summing node of the charge amplifier
+   * - out
+     - output
+     - channel output, proportional to C1 - C2 about vcm
+   * - vcm
+     - output
+     - mid-supply reference; read OUT differentially against it
+   * - cal_done
+     - output
+     - high once the trim is set and the channel is in operation
+
+4 Operating conditions
+======================
+
+The figures of section 5 hold over the conditions below. The sign-off corners combine them as tt
+(typical process, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
+fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Clock frequency (edges 5 ns, through 50 ohm)
+     -
+     - 500
+     -
+     - kHz
+   * - Sensor arm capacitance, 10 pF (1 +- 0.2 x)
+     - 8
+     - 10
+     - 12
+     - pF
+   * - Parasitic capacitance on each sensor node
+     -
+     - 5
+     -
+     - pF
+   * - Load on out and on vcm, each
+     -
+     - 10
+     -
+     - pF
+
+The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
+through reset and for the 20 us wait after release.
+
+5 Electrical characteristics
+============================
+
+The table lists every row of the specification and the project's own rows with their limits, and
+the least, typical and greatest figure over the three corners (the typical column is the nominal
+tt run, blank for rows judged at one corner away from tt). The source column says what was
+simulated: "extracted core" means sam_ca from its extracted layout with every other cell from its
+schematic, "extracted" means sam_ca alone from its extraction, "schematic" means the bench holds
+no drawn cell, "model" means the real-number model with its parameters from block runs at the same
+corner, "RTL" means the logic in simulation, and "routed layout" means the logic after the stock
+flow. Rows with samples hold five fixed-seed mismatch samples at each corner, and their range is
+over those samples.
+
+.. include:: characteristics.rst
+
+The capacitance resolution is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The offset before trim is measured in each
+channel run from the residues of the first two trials.
+
+6 Typical performance
+=====================
+
+6.1 Transfer
+------------
+
+The figure shows the five-point transfer of the whole channel at tt after calibration (transfer
+bench), against the least-squares line and the ideal line of the nominal chain.
+
+.. image:: transfer.png
+
+6.2 Linearity over 41 points
+----------------------------
+
+The model carries the full sweep of x from -1 to +1 in steps of 0.05, after its own calibration
+by the logic. The figure is from the model bench at tt (make plots).
+
+.. image:: linearity_model.png
+
+6.3 Residual offset against the offset before trim
+--------------------------------------------------
+
+The model sweeps the channel's input offset over +-3 LSB in 0.05 LSB steps and calibrates at
+each step. The residual is a sawtooth of one code's width that stays inside the +-0.4 % FS limit
+(dashed) and the +-0.2 % FS stretch limit (dotted). The figure is from the model bench at tt.
+
+.. image:: offsets_model.png
+
+6.4 Charge-amplifier supply rejection
+-------------------------------------
+
+The figure shows the output-referred supply gain of the drawn charge amplifier (extracted) in its
+two worst trim and phase cases from 10 kHz to 10 MHz, at tt.
+
+.. image:: psrr_ca.png
+
+6.5 Loop gains
+--------------
+
+The figure shows the loop gain of both op-amps in every state that they run in, measured in
+circuit with Tian's probe at the amplifier's output, at tt.
+
+.. image:: loop_gain.png
+
+6.6 Calibration
+---------------
+
+The figure shows OUT - VCM and the trim code of the whole channel at tt from reset release
+through the six trials to operation (channel bench).
+
+.. image:: calibration.png
+
+7 Timing
+========
+
+The sequence runs on the clock. The table gives each step from the first rising clock edge after
+rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Step
+     - Cycles
+     - State
+   * - reset synchroniser
+     - 2
+     - bias enabled at rst_n rise
+   * - wait
+     - 8
+     - bias and op-amps settle, ca_rst and int_rst high, settle high
+   * - each of six bits, MSB first
+     - 1 + 8
+     - trial bit set with ca_rst and int_rst high for half a cycle, eight cycles of integration
+       with both Rint open, strobe half a cycle before the decision
+   * - done
+     - 1
+     - cal low, Rint closed, half unit static, cal_done high
+
+The calibration ends 64 rising edges after the first one, 128 us to 130 us after release with
+the clock phase; the calibration time in section 5 is measured from rst_n to cal_done in the
+channel runs. The bias starts within the startup figure of section 5.
+
+8 Calibration logic
+===================
+
+sam_ctrl drives the analog core with the outputs below. The resets rise on rising clock edges
+and fall on falling edges, the strobe rises on a falling edge and falls on the next rising edge,
+and every other output moves on rising edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Output
+     - Function
+   * - trim[5:0]
+     - trim code; 32 is the centre of the array
+   * - cal
+     - calibration: cal pair excited, sensor drivers at rest, both Rint open, half unit driven
+   * - ca_rst, int_rst
+     - charge-amplifier and integrator resets for the first half cycle of each trial
+   * - strobe
+     - comparator strobe; cmp high means too much trim and clears the trial bit
+   * - settle
+     - holds VCM_CA to VCM through reset and the wait
+   * - cal_done
+     - calibration finished
+
+The logic is tested in Icarus (reset and sequence timing) and under Verilator around the channel
+model (offsets across the trim range and beyond, reset in every bit, clock held). It is
+synthesised, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd and timed at the ss
+(1.60 V, -40 C) and ff (1.95 V, -40 C) libraries with a 5 % derate. The figure shows the routed
+block (27 registers, 63.5 um x 63.5 um).
+
+.. image:: sam_ctrl_layout.png
+
+9 Channel model
+===============
+
+rtl/sam_channel.sv models the channel one excitation phase at a time. The charge amplifier steps
+by 2A at each edge, with A = VDD dC / (2 Cf) and dC the sum of the sensor difference, the trim
+(code - 32) times one unit, and the offset of the mode (calibration or operation). A slewed edge
+loses the area 2 A^2 / SR over the phase that follows it. Supply ripple reaches the demodulated
+signal with the charge amplifier's supply gain. The lossy integrator settles to G u + Vos (1 + G)
+with Rint Cint, follows Vos in reset, and with both Rint open integrates u and Vos at
+1 / (Rin Cint). The comparator decides on OUT at the strobe.
+
+The model bench takes the parameters at each corner from three block runs of the real cells: the
+front end in five fixed states (calibration at codes 32 and 40, operation at x = 0, 0.5 and 1),
+the demodulator and integrator stepped while the demodulator runs, and the charge amplifier's
+supply rejection. It then runs the whole channel once on transistors (calibration, then x = 0,
+0.5 and 1), runs the model with the logic in the same timeline, and compares OUT - VCM at
+x = 0.5 through the same settled-level fit. The parameters of the CI run are given below.
+
+.. include:: model_parameters.rst
+
+The model and the transistors may settle on codes one apart where the calibration threshold lies
+within a few hundredths of a code of the null, as at slow_cold; the agreement row includes that
+step.
+
+10 Drawn core
+=============
+
+The charge amplifier sam_ca is drawn by a Magic script: the op-amp with a common-centroid,
+interdigitated input pair between dummies in a guard ring, the eight Cf units and the trim array
+in one MIM array with dummies, Rf and the reset resistor as high-resistance poly serpentines, and
+the plate drivers on their RC-filtered supply. DRC is clean in KLayout and Magic, LVS matches 211
+devices and 18 ports, and the cell measures 315.6 um x 243.8 um (CI run, section 5).
+
+.. image:: sam_ca_layout.png
+
+11 Open items
+=============
+
+Every figure not met yet stands in signoff/pending with its best figure, and CI prints that list.
+At this release it holds no row of the specification. It holds the project's own items: the CI
+cost over the plan's budget, the charge amplifier's slew rate under the plan's 40 V/us on the
+extracted core, the long-window fit check missed by 0.0006 % FS, an integrator oscillation seen
+once in the comparator bench and not reproduced, and the residual-offset stretch row.
