@@ -112,8 +112,8 @@ flow:
 $(FLOW_GDS): rtl/sam_ctrl.sv flow/config.mk flow/sam_ctrl.sdc scripts/flow.sh
 	scripts/flow.sh
 
-doc/sam_ctrl_layout.png: $(FLOW_GDS) flow/render.py
-	$(PYTHON_EXE) flow/render.py $< $@
+doc/sam_ctrl_layout.png: $(FLOW_GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py --width 760 --no-upper $< $@
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -2,13 +2,13 @@
 # render.py    layout picture of a GDS with the kit's layer colours
 # ------------------------------------------------------------------------------
 # $PYTHON_EXE layout/render.py build/layout/sam_ca.gds doc/sam_ca_layout.png
+# $PYTHON_EXE layout/render.py --width 760 --no-upper build/flow/.../6_final.gds doc/sam_ctrl_layout.png
 
+import argparse
 import os
-import sys
 
 import klayout.lay as lay
 
-WIDTH = 1400
 
 # ------------------------------------------------------------------------------
 # Layers shown
@@ -27,8 +27,12 @@ SHOWN = {
     (89, 44),   # capm
 }
 
+# The routed logic's met4 and met5 supply straps would hide its cells and signal
+# routing, so its picture stops at met3.
+UPPER = {(71, 20), (89, 44)}
 
-def render(gds, png):
+
+def render(gds, png, width=1400, shown=SHOWN):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     props = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
@@ -41,7 +45,7 @@ def render(gds, png):
     # ------------------------------------------------------------------
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
-        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        node.visible = info is not None and (info.layer, info.datatype) in shown
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
@@ -49,11 +53,15 @@ def render(gds, png):
     view.zoom_fit()
 
     box = layout.top_cell().dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
+    height = int(width * box.height() / box.width())
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: render.py LAYOUT.gds PICTURE.png")
-    render(sys.argv[1], sys.argv[2])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--no-upper", action="store_true", help="leave out met4 and the MIM plate")
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    args = parser.parse_args()
+    render(args.gds, args.png, args.width, SHOWN - UPPER if args.no_upper else SHOWN)

@@ -222,8 +222,8 @@ def plot_calibration(run_dir, png, vdd=1.8):
 # Linearity sweep of the channel model
 # ------------------------------------------------------------------
 
-def read_sweep(path):
-    """Sweep file: a header line 'x out_v', then x and OUT - VCM in volts."""
+def read_columns(path, names):
+    """A text table: a header line of the given names, then rows of finite numbers."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -231,20 +231,27 @@ def read_sweep(path):
         raise MeasureError(f"cannot read {path}: {err}") from err
     header = lines[0].split() if lines else []
     body = [line for line in lines[1:] if line.strip()]
-    if header != ["x", "out_v"]:
-        raise MeasureError(f"{path}: header {' '.join(header)!r}, expected 'x out_v'")
+    if header != names:
+        raise MeasureError(f"{path}: header {' '.join(header)!r}, expected {' '.join(names)!r}")
     if len(body) < 3:
         raise MeasureError(f"{path}: {len(body)} rows, at least three are needed")
     try:
         rows = np.loadtxt(body, ndmin=2)
     except ValueError as err:
         raise MeasureError(f"{path}: {err}") from err
-    if rows.shape[1] != 2:
-        raise MeasureError(f"{path}: {rows.shape[1]} columns, expected x and out_v")
+    if rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns, expected {len(names)}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: non-finite values")
-    x, y = rows[:, 0], rows[:, 1]
-    if np.any(np.diff(x) <= 0) or x[0] > 0 or x[-1] < 1:
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {names[0]} must rise")
+    return [rows[:, i] for i in range(len(names))]
+
+
+def read_sweep(path):
+    """Sweep file: a header line 'x out_v', then x and OUT - VCM in volts."""
+    x, y = read_columns(path, ["x", "out_v"])
+    if x[0] > 0 or x[-1] < 1:
         raise MeasureError(f"{path}: x must rise through 0 and 1")
     return np.round(x, 9), y
 
@@ -293,23 +300,7 @@ def plot_linearity(sweep, png):
 
 def read_offsets(path):
     """Offset sweep: a header line 'offset_lsb residual_pct', then one row per offset."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as err:
-        raise MeasureError(f"cannot read {path}: {err}") from err
-    header = lines[0].split() if lines else []
-    if header != ["offset_lsb", "residual_pct"]:
-        raise MeasureError(f"{path}: header {' '.join(header)!r}, expected 'offset_lsb residual_pct'")
-    try:
-        rows = np.loadtxt([line for line in lines[1:] if line.strip()], ndmin=2)
-    except ValueError as err:
-        raise MeasureError(f"{path}: {err}") from err
-    if rows.shape[0] < 3 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: expected at least three rows of two finite numbers")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError(f"{path}: offsets must rise")
-    return rows[:, 0], rows[:, 1]
+    return read_columns(path, ["offset_lsb", "residual_pct"])
 
 
 def plot_offsets(path, png):
