@@ -170,7 +170,7 @@ datasheet-tables:
 	$(TABLE) --pair signoff/samsync.toml build/signoff/samsync/spec/values.csv \
 	    --pair signoff/samsync_ca.toml build/signoff/samsync_ca/spec/values.csv \
 	    --run "$(RUN)" doc/characteristics.rst
-	$(TABLE) --model-log build/samsync.signoff.log --run "$(RUN)" doc/model_parameters.rst
+	$(TABLE) --model-runs build/signoff/samsync/spec/model --run "$(RUN)" doc/model_parameters.rst
 
 # ------------------------------------------------------------------
 # Records, outside CI

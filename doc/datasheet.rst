@@ -166,7 +166,7 @@ through reset and for the 20 us wait after release.
 
 The table lists every row of the specification and the project's own rows with their limits, and
 the least, typical and greatest figure over the three corners (the typical column is the nominal
-tt run, blank for rows judged at one corner away from tt). The source column says what was
+tt run, and is blank for rows taken only under mismatch or at one corner away from tt). The source column says what was
 simulated: "extracted core" means sam_ca from its extracted layout with every other cell from its
 schematic, "extracted" means sam_ca alone from its extraction, "schematic" means the bench holds
 no drawn cell, "model" means the real-number model with its parameters from block runs at the same
@@ -203,7 +203,7 @@ by the logic. The figure is from the model bench at tt (make plots).
 --------------------------------------------------
 
 The model sweeps the channel's input offset over +-3 LSB in 0.05 LSB steps and calibrates at
-each step. The residual is a sawtooth of one code's width that stays inside the +-0.4 % FS limit
+each step. At tt the residual is a sawtooth of one code's width that stays inside the +-0.4 % FS limit
 (dashed) and the +-0.2 % FS stretch limit (dotted). The figure is from the model bench at tt.
 
 .. image:: offsets_model.png

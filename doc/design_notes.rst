@@ -251,6 +251,65 @@ short benches (the Cf fault went from a 471 s transfer run to a 1 s LVS) were ke
 channel runs that the locked sample counts ask for take about half of the total, so the budget
 stays open in signoff/pending.
 
+1.33 Front-end levels after a charge-amplifier reset
+----------------------------------------------------
+The model bench reads the demodulated front-end level in five fixed states, each started with one
+cycle of ca_rst. The first reading gave an effective Cf 10 % high at slow_cold. After the reset
+the square wave at ca_out starts from the reset level, so its own mean sits A away from vcm_ca and
+relaxes with Rf Cf. A drift d of that mean gives d T / 4 of false signal in every cycle, 5 % of A
+here. The bench now removes the one-cycle moving mean before it demodulates, and the level read
+in 2 us windows from 2 to 9 us after the reset then agrees within 0.02 %. The same drift is left
+in every calibration trial, where A is a few millivolts at most.
+
+1.34 Integrator gain with the demodulator at rest
+-------------------------------------------------
+The first model bench took the integrator's gain from an AC run with the clock held, so the
+demodulator rested in one state. It read 1.2646 with dm low and 1.2724 with dm high at slow_cold,
+while the running channel gave 1.256 (from its settled levels and the demodulated ca_out of the
+same run), and the model's full scale was 0.6 % high at all three corners. The gain is now taken
+from a step of the integrator's input with the demodulator running on the real clock, which gives
+1.2589 at slow_cold, and the agreement at slow_cold went from 0.62 to 0.39 % FS. Two control-
+language traps were met on the way: ngspice's let has no ternary operator and no sgn function, and
+a $ROOT inside a d_cosim model string is not filled from the environment, so the model bench
+inlines the project's own includes with the path written out.
+
+1.35 Integrator offset in the model's trials
+--------------------------------------------
+The first model integrated the lossy output offset divided by G during a trial, which makes the
+trial null equal the operating null at every corner. With both Rint open the integrator follows Vos
+out of reset and then ramps by Vos T / (Rin Cint), so the trial null carries Vos (1 + T / (Rin
+Cint)) and the operating null Vos (1 + G). The two agree only where T equals Rint Cint, which is
+the integrator term of section 2. The model now takes Vos as the lossy offset over 1 + G and
+integrates it in that way. The codes at the three corners did not change.
+
+1.36 Model and transistors one code apart
+-----------------------------------------
+At slow_cold the calibration threshold lies 0.003 of a code from the null at code 33 in the
+model's front-end figures, so the integrator's 0.12 mV offset decides the last trial. The model
+keeps code 33 and the transistors code 32, and this step is 0.28 of the 0.39 % FS that the
+agreement row reads there. At tt the codes are 31 and 32 for the same reason, with an agreement of
+0.11 % FS. The step is a property of the comparison at a threshold and is left in the row.
+
+1.37 A circuit fault that moves the model
+-----------------------------------------
+The model takes its slew term from the front end's compression between x = 0.5 and 1, so a fault
+aimed at the model's sweep must starve the charge amplifier. The front-end block run at slow_cold
+was tried with ib_ca at a quarter (0.3 % FS of model nonlinearity expected from the fitted term),
+at a tenth (0.5 % FS), and with the VCM divider off by a digit (0.2 % FS). The mirror drawn at one
+2 um finger in place of eight of 7 um (a twenty-eighth of the current) gave 4.3 % FS at slow_cold
+and 3.7 % FS at tt in the model bench, while the model still agreed with the transistors within
+0.35 % FS, and was kept as the fault.
+
+1.38 The logic's benches under a planted fault
+----------------------------------------------
+The Icarus bench ended with $fatal when a check failed, and signoff read vvp's FATAL line as a
+crash, so a planted logic fault left both logic rows unmeasured in place of failing one. The
+benches now print their figures and end normally, `make logic` fails only when a bench cannot be
+built or run or prints no figure, and `make logic-check` fails on any failed check for CI's own
+test. In the Verilator bench a point exactly on a decision threshold leaves a residual of exactly
+half a unit, which rounding put 1e-15 fF over the limit with a unit of 7.9 fF. The residual check
+carries an allowance of one part in 1e9.
+
 2 Residual offset after calibration
 ===================================
 

@@ -42,10 +42,11 @@ from its schematic, unless another run is named.
      - medium
      - The half unit is driven on the opposite phase during calibration only and held static in
        operation, so the operating residual is within +-0.5 LSB.
-     - channel bench (residual_offset, five seeds a corner) and the logic's Icarus bench, which
-       checks the final code at half-LSB points. The model sweep of the offset over +-3 LSB is not
-       built yet. residual_offset met, 15 values from -0.037 to +0.321 % FS; the Icarus bench passes
-       694 checks.
+     - channel bench (residual_offset, five seeds a corner), the logic's Icarus bench, which
+       checks the final code at half-LSB points, and the model bench, which sweeps the offset over
+       +-3 LSB in 0.05 LSB steps at every corner. residual_offset met, 15 values from -0.037 to
+       +0.321 % FS; the model's sweep stays within -0.106 to +0.218 % FS over the three corners (a
+       sawtooth of one code, doc/records.rst, section 6); the Icarus bench passes 694 checks.
    * - DR3
      - At 1.62 V and x = +-1 the integrator input common mode is 0.69 to 0.72 V, leaving about
        0.05 V on the input pair's tail while OUT must reach 0.34 V.
@@ -112,8 +113,10 @@ from its schematic, unless another run is named.
      - The lost area per edge is 2A^2/SR, so 40 V/us costs 0.3 % FS after the line fit, not 0.2 %.
      - low
      - Nonlinearity budget of 0.35 % FS at 40 V/us or more; the model carries the slew term.
-     - linearity bench at every corner; model agreement not built yet. 0.088 % FS worst
-       (slow_cold), met. The slew rate at slow_cold is 34.2 V/us on the extracted core (listed as
+     - linearity bench at every corner, and the model bench, whose slew term takes an effective
+       slew rate from the front end's compression between x = 0.5 and 1. 0.088 % FS worst
+       (slow_cold), met; the model's 41-point sweep gives 0.105 % FS worst (slow_cold), and the model
+       agrees with the transistors at x = 0.5 within 0.388 % FS (slow_cold). The slew rate at slow_cold is 34.2 V/us on the extracted core (listed as
        open).
    * - DR11
      - 3.3 MHz is 33/5 of 500 kHz, so the ripple leaves a DC term that depends on its phase.

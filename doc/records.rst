@@ -38,6 +38,11 @@ the bench, and every other cell from its schematic with the estimated wire loads
      - the shortest bench of each block at six crossings
      - 42
      - doc/crossings.rst
+   * - model sweeps (in every CI run)
+     - model, tt, slow_cold and fast_hot
+     - 3
+     - 41-point nonlinearity 0.104 % FS worst, residual over the offset sweep -0.106 to +0.218 % FS
+       (section 6)
 
 2 Trim step across the search thresholds
 ========================================
@@ -164,3 +169,41 @@ module and was rerun on their saved waveforms with the same command.
 
 Every sample is within the specification's +-0.4 % FS. The decomposition into shares is in the
 design notes, section 2.
+
+6 Model sweeps
+==============
+
+The channel model runs in milliseconds, so the model bench of every CI run carries the two sweeps
+that are too long for the transistors: the 41-point sweep of x from -1 to +1 after the model's own
+calibration, and the sweep of the channel's input offset over +-3 LSB in 0.05 LSB steps, with a
+full calibration at each of the 121 steps. The model's parameters come from the block runs of the
+same bench at the same corner (datasheet, section 9). The table gives the figures of the model
+bench in the CI run of commit 71ec5e8, with sam_ca from its extracted layout in the block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 41-point nonlinearity (% FS)
+     - Residual over the offset sweep (% FS)
+     - One code (% FS)
+   * - tt
+     - 0.044
+     - -0.106 to +0.116
+     - 0.233
+   * - slow_cold
+     - 0.105
+     - -0.046 to +0.218
+     - 0.276
+   * - fast_hot
+     - 0.072
+     - -0.053 to +0.131
+     - 0.192
+
+At every corner the residual is a sawtooth one code wide, so the half unit centres the search as
+the review of the plan asked (DR2). At slow_cold the sawtooth sits 0.086 % FS above zero, because
+Rint Cint is 1.21 times the trial there and the integrator's offset reaches the trial and the
+operation differently (design notes, section 2). The residual stays inside the +-0.4 % FS limit at
+every offset, and inside the +-0.2 % FS stretch limit except at slow_cold, where it reaches
++0.218 % FS. The datasheet (section 6) plots both sweeps at tt.
+

@@ -107,19 +107,39 @@ def test_missing_values_file_fails(tmp_path):
         datasheet_table.table([(config, str(tmp_path / "none.csv"))], "r")
 
 
-def test_model_table_from_signoff_lines(tmp_path):
+def model_runs(tmp_path, keys, skip=None):
+    for corner, scale in (("fast_hot", 0.5), ("tt", 0.0), ("slow_cold", 0.25)):
+        folder = tmp_path / corner
+        folder.mkdir()
+        text = "".join(f"{k} = {i + scale}\n" for i, k in enumerate(keys) if (corner, k) != skip)
+        (folder / "command.log").write_text("building the model\n" + text)
+    return str(tmp_path)
+
+
+def test_model_table_columns_follow_the_corners(tmp_path):
     keys = [key for key, _, _ in datasheet_table.MODEL_FIGURES]
-    log = tmp_path / "run.log"
-    log.write_text("".join(f"model {corner}: " + ", ".join(f"{k}={i + scale}" for i, k in enumerate(keys)) + "\n"
-                           for corner, scale in (("fast_hot", 0.5), ("tt", 0.0), ("slow_cold", 0.25))))
-    text = datasheet_table.model_table(str(log), "run B")
+    text = datasheet_table.model_table(model_runs(tmp_path, keys), "run B")
     lines = text.splitlines()
     start = lines.index("   * - effective Cf")
     assert lines[start + 2:start + 5] == ["     - 0", "     - 0.25", "     - 0.5"]
 
 
-def test_model_table_missing_corner_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("model tt: cf_ff=1\n")
+def test_model_table_missing_figure_fails(tmp_path):
+    keys = [key for key, _, _ in datasheet_table.MODEL_FIGURES]
     with pytest.raises(MeasureError):
-        datasheet_table.model_table(str(log), "r")
+        datasheet_table.model_table(model_runs(tmp_path, keys, skip=("slow_cold", "unit_ff")), "r")
+
+
+def test_model_table_missing_folder_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet_table.model_table(str(tmp_path), "r")
+
+
+def test_printed_row_without_limit(tmp_path):
+    config, values = write(tmp_path, ROWS)
+    with open(config, "a") as handle:
+        handle.write('[[spec]]\nname = "before"\nfigure = "channel.offset_before_pct"\nunit = "% FS"\n')
+    with open(values, "a") as handle:
+        handle.write("before,tt sample 1,-0.36,% FS,schematic\nbefore,slow_cold sample 2,0.44,% FS,schematic\n")
+    row = cells(datasheet_table.table([(config, values)], "r"), "before")
+    assert row[1:5] == ["none", "-0.36", "--", "0.44"] and row[7] == "printed"

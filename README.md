@@ -28,6 +28,10 @@ in the same run as each figure.
 
 ### 2.1 Specification rows
 
+The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest figure over
+the corners, the source of each figure, the main curves, the timing and the channel model's
+parameters. The table below is the summary.
+
 Every figure below is from the CI run of this tree on a clean clone (section 5), that is one
 `signoff run` of each configuration. The charge amplifier sam_ca is simulated from its extracted
 layout (capacitance only), and every other cell from its schematic with estimated wire loads; the
@@ -53,7 +57,10 @@ corner.
 | resolution (estimate from .noise) | ≤ 10 fF rms | 0.18 fF rms, slow_cold | noise | extracted sam_ca | stretch, met |
 | residual_offset_stretch | ±0.2 % FS | 0.321 % FS, slow_cold seed 3 | channel | extracted sam_ca | stretch, missed |
 | logic_reset | 0 outputs | 0 | logic (Icarus) | RTL | met |
-| model_agreement, model_nonlinearity, logic_bench | | not built | | | pending |
+| model_agreement, model at x = 0.5 against transistors | ≤ 0.5 % FS | 0.388 % FS, slow_cold (0.080 to 0.388) | model | model and extracted sam_ca | met |
+| model_nonlinearity, 41 points on the model | ≤ 1.0 % FS | 0.105 % FS, slow_cold (0.044 to 0.105) | model | model | met |
+| logic_bench, Verilator around the model | 0 failures | 0 of 1794 checks | logic (Verilator) | RTL and model | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 45.56 ns (ss), 0.097 ns (ff) | flow | routed layout | met |
 | demod_ron (own row) | ≤ 2000 Ω | 1295 Ω, slow_cold | demod | schematic | met |
 | arm_skew (own row) | ≤ 0.5 ns | 0.081 ns, fast_hot | exc | schematic | met |
 | cal_pair_skew (own row) | ≤ 0.5 ns | 0.080 ns, fast_hot | exc | schematic | met |
@@ -100,8 +107,9 @@ first drawing; the design notes (section 1.26) give the three attempts that brou
 The runs too long for CI (section 4) were each run once. doc/crossings.rst gives the shortest
 bench of every block at six crossings of process, supply, temperature and passives, where every
 row of the block benches holds. doc/records.rst gives the trim-step sweep, the comparator under
-200 mismatch samples (sigma 0.163 mV), the long-window check of the fitted levels, and the
-residual offset over 30 seeds at slow_cold.
+200 mismatch samples (sigma 0.163 mV), the long-window check of the fitted levels, the residual
+offset over 30 seeds at slow_cold, and the model's 41-point sweep and offset sweep at the three
+corners. The model runs these sweeps in every CI run, because the model takes milliseconds.
 
 ### 2.4 Calibration logic through the stock flow
 
@@ -166,6 +174,12 @@ flow/sam_ctrl.sdc, into build/flow/ on two threads. It then times the routed blo
 and the fast library in turn, and its last three lines are the route violations and the worst
 setup and hold slack, which the bench flow of signoff/samsync.toml judges. A run takes about
 1.5 minutes. `make doc/sam_ctrl_layout.png` draws the routed block.
+
+The channel model is rtl/sam_channel.sv, and the bench model (scripts/model_bench.py) runs its
+block runs, one calibrated transistor run and the model under Verilator at each corner (datasheet,
+section 9). `make plots` makes the datasheet's curves from runs at tt (about 20 CPU-minutes), and
+`make datasheet-tables RUN="..."` writes the datasheet's characteristics and model tables from the
+values of a whole `signoff run` in build/signoff.
 
 The runs too long for CI are Makefile targets, each run once and recorded.
 
