@@ -164,7 +164,9 @@ through reset and for the 20 us wait after release.
 5 Electrical characteristics
 ============================
 
-The table lists every row of the specification and the project's own rows with their limits, and
+The figures are from the CI run of commit 71ec5e8 on a clean clone (one `signoff run` of each
+configuration, 2026-12-23), and the table is written from that run's values by
+scripts/datasheet_table.py. The table lists every row of the specification and the project's own rows with their limits, and
 the least, typical and greatest figure over the three corners (the typical column is the nominal
 tt run, and is blank for rows taken only under mismatch or at one corner away from tt). The source column says what was
 simulated: "extracted core" means sam_ca from its extracted layout with every other cell from its
@@ -182,6 +184,11 @@ channel run from the residues of the first two trials.
 
 6 Typical performance
 =====================
+
+The curves are drawn by scripts/plot_datasheet.py from `signoff sim` runs at tt made by `make
+plots`, and each plot names its run folder. The supply-rejection, loop-gain and calibration runs
+are of commit ec174aa and the model runs of commit 55136dd. The circuits and benches behind them
+are those of the CI run of section 5.
 
 6.1 Transfer
 ------------
@@ -313,7 +320,8 @@ front end in five fixed states (calibration at codes 32 and 40, operation at x =
 the demodulator and integrator stepped while the demodulator runs, and the charge amplifier's
 supply rejection. It then runs the whole channel once on transistors (calibration, then x = 0,
 0.5 and 1), runs the model with the logic in the same timeline, and compares OUT - VCM at
-x = 0.5 through the same settled-level fit. The parameters of the CI run are given below.
+x = 0.5 through the same settled-level fit. The table gives the parameters and figures of the
+model bench in the CI run of section 5.
 
 .. include:: model_parameters.rst
 

@@ -240,7 +240,7 @@ integrator is drawn.
 1.32 Cost of the whole CI run
 -----------------------------
 The plan gives the whole CI run 120 CPU-minutes. It took 155 CPU-minutes on the schematic, and
-the extracted core and the new comparator raised it to 168 CPU-minutes (README, section 5).
+the extracted core and the new comparator raised it to 168 CPU-minutes.
 In a 120 us channel run at slow_cold, 65 % of the time is device evaluation, and the timepoints
 are set by the excitation edges. Against the schematic core, the extracted sam_ca adds 27 % (its
 separate fingers, dummy devices and 534 coupling capacitors) and the comparator's hold logic 12 %.
@@ -249,7 +249,9 @@ not taken. Shorter windows (the channel bench from 330 to 281.5 us) and faults a
 short benches (the Cf fault went from a 471 s transfer run to a 1 s LVS) were kept. Device bypass
 (section 1.30) changed the calibrated code and was not used. The 18
 channel runs that the locked sample counts ask for take about half of the total, so the budget
-stays open in signoff/pending.
+stays open in signoff/pending. The model bench then added a 311.5 us channel run and three block
+runs at each corner, and its fault, which must fail a model row, reruns the whole bench at the
+three corners, so the run of commit 71ec5e8 took 228 CPU-minutes in 39.1 minutes of wall time.
 
 1.33 Front-end levels after a charge-amplifier reset
 ----------------------------------------------------

@@ -97,10 +97,12 @@ from its schematic, unless another run is named.
      - high
      - 100 CPU-minutes for the main phase and 20 for faults; faults aim at rows that run on
        nominal devices; CPU seconds per simulated microsecond are recorded.
-     - Faults aim at short benches: the demodulator fault at demod_ron, and the two faults of the
-       drawn core at LVS, caught in seconds. CPU figures are in the README, section 5. The whole
-       CI run takes 168 CPU-minutes with the extracted core, over the budget, and is listed as
-       open.
+     - Faults aim at short benches where they can: the demodulator fault at demod_ron, the logic
+       fault at the Verilator bench, and the two faults of the drawn core at LVS, caught in
+       seconds. The model fault must fail a model row, so it reruns the model bench at the three
+       corners (the three faults of samsync took 12 minutes). CPU figures are in the README,
+       section 5. The whole CI run takes 228 CPU-minutes with the extracted core and the model
+       bench, over the budget, and is listed as open.
    * - DR9
      - With code 63 in phase phi, 0.504 pF of trim plates at VDD give a share of 0.050, so the
        PSRR budget totals 0.103 (19.8 dB).

@@ -32,8 +32,9 @@ The datasheet, doc/datasheet.rst, gives every row with its least, typical and gr
 the corners, the source of each figure, the main curves, the timing and the channel model's
 parameters. The table below is the summary.
 
-Every figure below is from the CI run of this tree on a clean clone (section 5), that is one
-`signoff run` of each configuration. The charge amplifier sam_ca is simulated from its extracted
+Every figure below is from the CI run of commit 71ec5e8 on a clean clone (section 5), that is one
+`signoff run` of each configuration; the commits after it changed documents and the scripts that
+draw them, not the circuits, benches or model. The charge amplifier sam_ca is simulated from its extracted
 layout (capacitance only), and every other cell from its schematic with estimated wire loads; the
 source column says which. The worst corner is given; corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C). Mismatch rows take five fixed seeds at each
@@ -193,13 +194,15 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 
 ## 5 Simulation cost
 
-`.ci/run` on a clean clone with an empty HOME passed (samsync OPEN, samsync_ca PASS) in 31.8
-minutes on 8 cores and 168 CPU-minutes (user and system time of all its processes, read with
-GNU time), with a 30-seed record run sharing the machine. This is over the plan's 120
-CPU-minutes and stands in signoff/pending. The channel bench simulates 281.5 µs in 330 to 420
-CPU-seconds at slow_cold, 1.1 to 1.5 CPU-s per simulated µs, and the locked sample counts ask
-for 18 channel runs. Against the schematic core, the extracted sam_ca adds 27 % to a channel run
-and the comparator's hold logic 12 % (design notes, section 1.32).
+`.ci/run` on a clean clone of commit 71ec5e8 with an empty HOME passed (samsync PASS,
+samsync_ca PASS) in 39.1 minutes on 8 cores and 228 CPU-minutes (user and system time of all its
+processes, read with GNU time). The main phase of samsync took 26 minutes and its three faults
+12 minutes. This is over the plan's 120 CPU-minutes and stands in signoff/pending. The channel
+bench simulates 281.5 us in 330 to 420 CPU-seconds at slow_cold, 1.1 to 1.5 CPU-s per simulated
+us, and the locked sample counts ask for 18 channel runs. The model bench adds one 311.5 us
+channel run and three block runs at each corner, and its fault reruns it at the three corners.
+Against the schematic core, the extracted sam_ca adds 27 % to a channel run and the comparator's
+hold logic 12 % (design notes, section 1.32).
 
 The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
 through reset and for the 20 µs wait after release (signal settle), and the startup bench shows
