@@ -1,6 +1,6 @@
-==================================================
+===================================================
 samsync: self-calibrating capacitive sensor readout
-==================================================
+===================================================
 
 1 Description
 =============

@@ -143,3 +143,7 @@ def test_printed_row_without_limit(tmp_path):
         handle.write("before,tt sample 1,-0.36,% FS,schematic\nbefore,slow_cold sample 2,0.44,% FS,schematic\n")
     row = cells(datasheet_table.table([(config, values)], "r"), "before")
     assert row[1:5] == ["none", "-0.36", "--", "0.44"] and row[7] == "printed"
+
+
+def test_cells_escape_rst_markup():
+    assert datasheet_table.text_cell("|model - transistors| at x*2") == "\\|model - transistors\\| at x\\*2"
