@@ -197,7 +197,9 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 `.ci/run` on a clean clone of commit 71ec5e8 with an empty HOME passed (samsync PASS,
 samsync_ca PASS) in 39.1 minutes on 8 cores and 228 CPU-minutes (user and system time of all its
 processes, read with GNU time). The main phase of samsync took 26 minutes and its three faults
-12 minutes. This is over the plan's 120 CPU-minutes and stands in signoff/pending. The channel
+12 minutes. A second run, on a clean clone of commit 440cb88 (documents and drawing scripts
+changed only), passed the same way in 48.4 minutes and 268 CPU-minutes, with 31 minutes for the
+main phase and 16 for the faults, so the cost varies by about a sixth between runs. This is over the plan's 120 CPU-minutes and stands in signoff/pending. The channel
 bench simulates 281.5 us in 330 to 420 CPU-seconds at slow_cold, 1.1 to 1.5 CPU-s per simulated
 us, and the locked sample counts ask for 18 channel runs. The model bench adds one 311.5 us
 channel run and three block runs at each corner, and its fault reruns it at the three corners.
