@@ -229,7 +229,7 @@ def value_before(trace, at_us):
     return float(trace["out"][before[-1]])
 
 
-def model_points(trace, vdd):
+def model_points(trace):
     """The model's record in the channel bench's terms, fitted with the same windows."""
     wave = {"diff": trace["out"], "segments": 2.0 * (trace["x"] + 1.0), "state": 0 * trace["out"]}
     done = rising_edge(trace["time"], trace["cal_done"], 0.5, "model cal_done")
@@ -301,8 +301,8 @@ def main(argv=None):
                                                  1e-6 * (start + STATE_WINDOW_US[1]))
               for state, start in STATE_START_US.items()}
     parameters.update(front_end(levels, vdd))
-    edge_slew = edge_slew_v_us(time, wave["ca_out"], 1e-6 * (STATE_START_US["one"] + 5.0),
-                               1e-6 * (STATE_START_US["one"] + 9.0))
+    edge_slew = edge_slew_v_us(time, wave["ca_out"], 1e-6 * (STATE_START_US["one"] + STATE_WINDOW_US[0]),
+                               1e-6 * (STATE_START_US["one"] + STATE_WINDOW_US[1]))
     # no compression between x = 0.5 and 1: the slew term is left out
     if not np.isfinite(parameters["slew_v_us"]):
         parameters["slew_v_us"] = 1e9
@@ -321,14 +321,14 @@ def main(argv=None):
     schedule = [(0.0, 0, 0.0, 0.0), (release * 1e6, 1, 0.0, 0.0)]
     schedule += [(at, 1, x, 0.0) for at, x in CHANNEL_STEPS_US] + [(CHANNEL_END_US, -1, 0.0, 0.0)]
     trace = run_model(binary, work, "mirror", schedule, parameters)
-    points, model_code = model_points(trace, vdd)
+    points, model_code = model_points(trace)
     model_levels = {p["x"]: p["out_v"] for p in points if p["state"] == 0}
     if 0.5 not in model_levels:
         raise MeasureError("the model has no settled level at x = 0.5")
     difference = 100.0 * (model_levels[0.5] - found[0.5]) / full_scale
 
     # 41-point sweep on the model
-    calibrated = (done - release) * 1e6 + release * 1e6 + 10.0
+    calibrated = done * 1e6 + 10.0
     values, ends, rows = sweep_schedule(release * 1e6, calibrated)
     sweep = run_model(binary, work, "sweep", rows, parameters)
     outputs = np.array([value_before(sweep, end) for end in ends])
