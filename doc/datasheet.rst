@@ -166,7 +166,9 @@ through reset and for the 20 us wait after release.
 
 The figures are from the CI run of commit 71ec5e8 on a clean clone (one `signoff run` of each
 configuration, 2026-12-23), and the table is written from that run's values by
-scripts/datasheet_table.py. The table lists every row of the specification and the project's own rows with their limits, and
+scripts/datasheet_table.py. The verdict on each row is signoff's own: that run ended SIGNOFF PASS
+for both configurations, with every row met except the stretch row residual_offset_stretch
+(0.321 % FS at slow_cold, sample 3, against +-0.2 % FS), which gates nothing. The table lists every row of the specification and the project's own rows with their limits, and
 the least, typical and greatest figure over the three corners (the typical column is the nominal
 tt run, and is blank for rows taken only under mismatch or at one corner away from tt). The source column says what was
 simulated: "extracted core" means sam_ca from its extracted layout with every other cell from its

@@ -66,7 +66,7 @@ ROWS = ["nonlinearity,tt,0.03,% FS,schematic", "nonlinearity,slow_cold,0.088,% F
 def cells(text, name):
     lines = text.splitlines()
     start = lines.index(f"   * - {name}")
-    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 9]]
+    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 8]]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -76,18 +76,12 @@ def test_least_typical_greatest_in_either_order(tmp_path, order):
     assert cells(text, "offset")[2:5] == ["-0.2", "0.1", "0.321"]
 
 
-def test_sources_and_status(tmp_path):
+def test_sources(tmp_path):
     text = datasheet_table.table([write(tmp_path, ROWS)], "run A")
-    assert cells(text, "nonlinearity")[6:] == ["extracted core", "met"]
-    assert cells(text, "model_nonlinearity")[6:] == ["model", "met"]
+    assert cells(text, "nonlinearity")[6:] == ["extracted core"]
+    assert cells(text, "model_nonlinearity")[6:] == ["model"]
     assert cells(text, "demod_ron")[3] == "--" and cells(text, "demod_ron")[6] == "schematic"
-    assert cells(text, "stretch_offset")[7] == "stretch, missed"
     assert "run A" in text.splitlines()[0]
-
-
-def test_missed_limit_on_either_side(tmp_path):
-    rows = [r.replace("offset,fast_hot,-0.2", "offset,fast_hot,-0.5") for r in ROWS]
-    assert cells(datasheet_table.table([write(tmp_path, rows)], "r"), "offset")[7] == "missed"
 
 
 def test_missing_row_fails(tmp_path):
@@ -142,7 +136,7 @@ def test_printed_row_without_limit(tmp_path):
     with open(values, "a") as handle:
         handle.write("before,tt sample 1,-0.36,% FS,schematic\nbefore,slow_cold sample 2,0.44,% FS,schematic\n")
     row = cells(datasheet_table.table([(config, values)], "r"), "before")
-    assert row[1:5] == ["none", "-0.36", "--", "0.44"] and row[7] == "printed"
+    assert row[1:5] == ["none", "-0.36", "--", "0.44"]
 
 
 def test_cells_escape_rst_markup():
