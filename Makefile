@@ -13,10 +13,24 @@ CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic logic-check layout flow test pytest signoff transfer clean records crossings \
-        long-windows trim-step residual-seeds comparator-mismatch plots datasheet-tables
+        long-windows trim-step residual-seeds comparator-mismatch plots datasheet-tables python-packages
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic-check
+
+# ------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------
+# The measurement scripts that the benches call and the plot scripts
+# import these, so every target that runs them depends on the stamp.
+PACKAGES   := build/python-packages.stamp
+
+python-packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------
 # Schematic netlists
@@ -120,10 +134,10 @@ doc/sam_ctrl_layout.png: $(FLOW_GDS) layout/render.py
 # ------------------------------------------------------------------
 test: pytest logic-check signoff
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout $(PACKAGES)
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
@@ -133,7 +147,7 @@ signoff: netlist rtl layout
 # ------------------------------------------------------------------
 # Main job: calibrate and convert five values of x at typical
 # ------------------------------------------------------------------
-transfer: netlist rtl layout
+transfer: netlist rtl layout $(PACKAGES)
 	signoff sim signoff/samsync.toml transfer --corner tt | tee build/transfer.log
 	$(PYTHON) scripts/plot_transfer.py build/signoff/samsync.sim.transfer/spec/transfer/tt doc/transfer.png
 
@@ -141,9 +155,9 @@ transfer: netlist rtl layout
 # Datasheet curves at typical
 # ------------------------------------------------------------------
 PLOT       := $(PYTHON) scripts/plot_datasheet.py
-MODEL_RUN  := build/plots/model/spec/model/tt
+MODEL_RUN  := build/plots/model_sweep/spec/model_sweep/tt
 
-plots: netlist rtl layout
+plots: netlist rtl layout $(PACKAGES)
 	@mkdir -p build/plots
 	signoff sim signoff/samsync_ca.toml psrr --corner tt -j 1 --out build/plots/psrr_ca \
 	    | tee build/plots/psrr_ca.log
@@ -151,8 +165,8 @@ plots: netlist rtl layout
 	    | tee build/plots/stability.log
 	signoff sim signoff/samsync.toml channel --corner tt --samples 0 -j 1 --out build/plots/channel \
 	    | tee build/plots/channel.log
-	signoff sim signoff/samsync.toml model --corner tt -j 1 --out build/plots/model \
-	    | tee build/plots/model.log
+	signoff sim signoff/samsync.toml model_sweep --corner tt -j 1 --out build/plots/model_sweep \
+	    | tee build/plots/model_sweep.log
 	$(PLOT) psrr        build/plots/psrr_ca/spec/psrr/tt          doc/psrr_ca.png
 	$(PLOT) loop_gain   build/plots/stability/spec/stability/tt   doc/loop_gain.png
 	$(PLOT) calibration build/plots/channel/spec/channel/tt       doc/calibration.png
@@ -166,11 +180,11 @@ plots: netlist rtl layout
 RUN        ?= the signoff run in build/signoff
 TABLE      := $(PYTHON) scripts/datasheet_table.py
 
-datasheet-tables:
+datasheet-tables: $(PACKAGES)
 	$(TABLE) --pair signoff/samsync.toml build/signoff/samsync/spec/values.csv \
 	    --pair signoff/samsync_ca.toml build/signoff/samsync_ca/spec/values.csv \
 	    --run "$(RUN)" doc/characteristics.rst
-	$(TABLE) --model-runs build/signoff/samsync/spec/model --run "$(RUN)" doc/model_parameters.rst
+	$(TABLE) --model-runs build/signoff/samsync/spec/model build/signoff/samsync/spec/model_sweep --run "$(RUN)" doc/model_parameters.rst
 
 # ------------------------------------------------------------------
 # Records, outside CI
@@ -184,7 +198,7 @@ JOBS       ?= 4
 
 records: crossings long-windows trim-step residual-seeds comparator-mismatch
 
-crossings: netlist rtl layout
+crossings: netlist rtl layout $(PACKAGES)
 	@mkdir -p build/records
 	status=0; \
 	for bench in startup stability psrr exc demod integ_null comparator; do \
@@ -193,12 +207,12 @@ crossings: netlist rtl layout
 	done; \
 	exit $$status
 
-long-windows: netlist rtl layout
+long-windows: netlist rtl layout $(PACKAGES)
 	@mkdir -p build/records
 	signoff sim $(RECORDS) long_windows --corner slow_cold --out build/records/long_windows \
 	    | tee build/records/long_windows.log
 
-residual-seeds: netlist rtl layout
+residual-seeds: netlist rtl layout $(PACKAGES)
 	@mkdir -p build/records
 	signoff sim signoff/samsync.toml channel --corner slow_cold --samples 30 -j $(JOBS) \
 	    --out build/records/residual_seeds | tee build/records/residual_seeds.log
@@ -209,12 +223,12 @@ residual-seeds: netlist rtl layout
 MSB_STEPS  := -8e-15,-7.2e-15,-6.4e-15,-5.6e-15,-4.8e-15,-4e-15,-3.2e-15,-2.4e-15,-1.6e-15,-0.8e-15,0
 BIT4_STEPS := 120e-15,128e-15,136e-15,140e-15,144e-15,144.8e-15,145.6e-15,146.4e-15,147.2e-15,148e-15,152e-15,156e-15
 
-trim-step: netlist rtl layout
+trim-step: netlist rtl layout $(PACKAGES)
 	@mkdir -p build/records
 	signoff sim $(RECORDS) trim_step --corner tt --at cstep=$(MSB_STEPS),$(BIT4_STEPS) -j $(JOBS) \
 	    --out build/records/trim_step | tee build/records/trim_step.log
 
-comparator-mismatch: netlist
+comparator-mismatch: netlist $(PACKAGES)
 	@mkdir -p build/records
 	signoff sim records/comparator.toml comparator --corner slow_cold --samples 200 -j $(JOBS) \
 	    --out build/records/comparator_mismatch | tee build/records/comparator_mismatch.log

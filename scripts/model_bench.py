@@ -29,8 +29,8 @@ INTEG_STEP_S = (74e-6, 148e-6)
 INTEG_DRIVE_S = (120e-6, 148e-6)
 
 # sensor steps of model_channel.sp
-CHANNEL_STEPS_US = [(181.5, 0.5), (246.5, 1.0)]
-CHANNEL_END_US = 311.5
+CHANNEL_STEPS_US = [(181.5, 0.5), (211.5, 1.0)]
+CHANNEL_END_US = 241.5
 
 # model-only sweeps
 SWEEP_POINTS = 41
@@ -264,29 +264,15 @@ def offset_schedule(unit_ff):
 # Bench
 # ------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not args.work or not header or not netlist or not np.isfinite(vdd):
-        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-    work = args.work
-    with open(os.path.join(work, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(SPICEINIT) + "\n")
-
-    decks = {name: compose(body, f"{name}.sp", work, header, netlist)
-             for name, body in [("channel", "benches/model_channel.sp"), ("ca", "benches/model_ca.sp"),
-                                ("integ", "benches/model_integ.sp"), ("psrr", "benches/psrr_ca.sp")]}
-
-    # the long transistor run beside the block runs and the build
+def block_parameters(work, decks, vdd, channel):
+    """Model parameters from the block runs, with the transistor channel run beside them
+    where channel is set."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        channel_job = pool.submit(run_ngspice, decks["channel"], work)
+        channel_job = pool.submit(run_ngspice, decks["channel"], work) if channel else None
         logs = {name: run_ngspice(decks[name], work) for name in ("ca", "integ", "psrr")}
         binary = build_model(work)
-        channel_job.result()
+        if channel_job:
+            channel_job.result()
 
     # integrator, running on the real clock, and supply rejection
     parameters = integrator(os.path.join(work, "model_integ.dat"), vdd)
@@ -307,7 +293,27 @@ def main(argv=None):
     if not np.isfinite(parameters["slew_v_us"]):
         parameters["slew_v_us"] = 1e9
 
-    # transistors
+    figures = {"cf_ff": parameters["cf_ff"],
+               "unit_ff": parameters["unit_ff"],
+               "op_offset_ff": parameters["op_offset_ff"],
+               "cal_offset_ff": parameters["cal_offset_ff"],
+               "slew_fit_v_per_us": parameters["slew_v_us"],
+               "slew_edge_v_per_us": edge_slew,
+               "int_gain": parameters["int_gain"],
+               "int_tau_us": 1e-3 * parameters["int_tau_ns"],
+               "int_offset_mv": 1e3 * parameters["int_offset_v"],
+               "psrr_gain": parameters["psrr_gain"]}
+    return parameters, figures, binary
+
+
+def channel_schedule(release_us):
+    """The model in the timeline of model_channel.sp."""
+    schedule = [(0.0, 0, 0.0, 0.0), (release_us, 1, 0.0, 0.0)]
+    return schedule + [(at, 1, x, 0.0) for at, x in CHANNEL_STEPS_US] + [(CHANNEL_END_US, -1, 0.0, 0.0)]
+
+
+def agreement(work, vdd, parameters, binary):
+    """The model against the calibrated transistor channel at x = 0.5."""
     ttime, twave = read_wrdata(os.path.join(work, "wave.dat"), NAMES)
     release = rising_edge(ttime, twave["rst_n"], vdd / 2, "rst_n")
     done = rising_edge(ttime, twave["cal_done"], vdd / 2, "cal_done")
@@ -315,21 +321,34 @@ def main(argv=None):
     if set(found) != {0.0, 0.5, 1.0}:
         raise MeasureError(f"transistor levels at x = {sorted(found)}")
     full_scale = full_scale_v(list(found), list(found.values()))
-    transistor_code = int(round(twave["code"][-1]))
 
-    # model in the same timeline
-    schedule = [(0.0, 0, 0.0, 0.0), (release * 1e6, 1, 0.0, 0.0)]
-    schedule += [(at, 1, x, 0.0) for at, x in CHANNEL_STEPS_US] + [(CHANNEL_END_US, -1, 0.0, 0.0)]
-    trace = run_model(binary, work, "mirror", schedule, parameters)
+    trace = run_model(binary, work, "mirror", channel_schedule(release * 1e6), parameters)
     points, model_code = model_points(trace)
     model_levels = {p["x"]: p["out_v"] for p in points if p["state"] == 0}
     if 0.5 not in model_levels:
         raise MeasureError("the model has no settled level at x = 0.5")
     difference = 100.0 * (model_levels[0.5] - found[0.5]) / full_scale
+    return {"agreement_pct": abs(difference),
+            "agreement_signed_pct": difference,
+            "transistor_mv": 1e3 * found[0.5],
+            "model_mv": 1e3 * model_levels[0.5],
+            "full_scale_mv": 1e3 * full_scale,
+            "transistor_code": int(round(twave["code"][-1])),
+            "model_code": model_code}
 
-    # 41-point sweep on the model
+
+def sweeps(work, vdd, parameters, binary):
+    """The model's 41-point sweep and offset sweep, after its own calibration.
+
+    The model is released when the channel decks release rst_n, 1 us after a 20 us
+    supply ramp passes 1.62 V.
+    """
+    release_us = 20.0 * 1.62 / vdd + 1.0
+    trace = run_model(binary, work, "mirror", channel_schedule(release_us), parameters)
+    done = rising_edge(trace["time"], trace["cal_done"], 0.5, "model cal_done")
+
     calibrated = done * 1e6 + 10.0
-    values, ends, rows = sweep_schedule(release * 1e6, calibrated)
+    values, ends, rows = sweep_schedule(release_us, calibrated)
     sweep = run_model(binary, work, "sweep", rows, parameters)
     outputs = np.array([value_before(sweep, end) for end in ends])
     worst, _, _ = nonlinearity_pct(values, outputs)
@@ -339,38 +358,45 @@ def main(argv=None):
         for x, y in zip(values, outputs):
             handle.write(f"{x:.6f} {y:.9e}\n")
 
-    # offset sweep on the model
     offsets, ends, rows = offset_schedule(parameters["unit_ff"])
     swept = run_model(binary, work, "offsets", rows, parameters)
     residual = np.array([100.0 * value_before(swept, end) / model_full_scale for end in ends])
-    lsb_pct = 100.0 * parameters["unit_ff"] / SENSOR_FS_FF
     with open(os.path.join(work, "offsets.dat"), "w") as handle:
         handle.write("offset_lsb residual_pct\n")
         for lsb, value in zip(offsets, residual):
             handle.write(f"{lsb:.3f} {value:.6f}\n")
+    return {"nonlinearity_pct": worst,
+            "model_full_scale_mv": 1e3 * model_full_scale,
+            "model_code": int(trace["code"][-1]),
+            "offset_sweep_min_pct": residual.min(),
+            "offset_sweep_max_pct": residual.max(),
+            "offset_sweep_lsb_pct": 100.0 * parameters["unit_ff"] / SENSOR_FS_FF}
 
-    figures = {"agreement_pct": abs(difference),
-               "agreement_signed_pct": difference,
-               "nonlinearity_pct": worst,
-               "transistor_mv": 1e3 * found[0.5],
-               "model_mv": 1e3 * model_levels[0.5],
-               "full_scale_mv": 1e3 * full_scale,
-               "model_full_scale_mv": 1e3 * model_full_scale,
-               "transistor_code": transistor_code,
-               "model_code": model_code,
-               "cf_ff": parameters["cf_ff"],
-               "unit_ff": parameters["unit_ff"],
-               "op_offset_ff": parameters["op_offset_ff"],
-               "cal_offset_ff": parameters["cal_offset_ff"],
-               "slew_fit_v_per_us": parameters["slew_v_us"],
-               "slew_edge_v_per_us": edge_slew,
-               "int_gain": parameters["int_gain"],
-               "int_tau_us": 1e-3 * parameters["int_tau_ns"],
-               "int_offset_mv": 1e3 * parameters["int_offset_v"],
-               "psrr_gain": parameters["psrr_gain"],
-               "offset_sweep_min_pct": residual.min(),
-               "offset_sweep_max_pct": residual.max(),
-               "offset_sweep_lsb_pct": lsb_pct}
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("part", choices=["agreement", "sweep"])
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not args.work or not header or not netlist or not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    work = args.work
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+
+    bodies = [("ca", "benches/model_ca.sp"), ("integ", "benches/model_integ.sp"), ("psrr", "benches/psrr_ca.sp")]
+    if args.part == "agreement":
+        bodies.append(("channel", "benches/model_channel.sp"))
+    decks = {name: compose(body, f"{name}.sp", work, header, netlist) for name, body in bodies}
+
+    parameters, figures, binary = block_parameters(work, decks, vdd, channel=args.part == "agreement")
+    if args.part == "agreement":
+        figures.update(agreement(work, vdd, parameters, binary))
+    else:
+        figures.update(sweeps(work, vdd, parameters, binary))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

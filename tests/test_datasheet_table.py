@@ -101,18 +101,18 @@ def test_missing_values_file_fails(tmp_path):
         datasheet_table.table([(config, str(tmp_path / "none.csv"))], "r")
 
 
-def model_runs(tmp_path, keys, skip=None):
+def model_runs(tmp_path, keys, skip=None, offset=0.0):
     for corner, scale in (("fast_hot", 0.5), ("tt", 0.0), ("slow_cold", 0.25)):
         folder = tmp_path / corner
-        folder.mkdir()
-        text = "".join(f"{k} = {i + scale}\n" for i, k in enumerate(keys) if (corner, k) != skip)
+        folder.mkdir(parents=True)
+        text = "".join(f"{k} = {i + scale + offset}\n" for i, k in enumerate(keys) if (corner, k) != skip)
         (folder / "command.log").write_text("building the model\n" + text)
     return str(tmp_path)
 
 
 def test_model_table_columns_follow_the_corners(tmp_path):
     keys = [key for key, _, _ in datasheet_table.MODEL_FIGURES]
-    text = datasheet_table.model_table(model_runs(tmp_path, keys), "run B")
+    text = datasheet_table.model_table([model_runs(tmp_path, keys)], "run B")
     lines = text.splitlines()
     start = lines.index("   * - effective Cf")
     assert lines[start + 2:start + 5] == ["     - 0", "     - 0.25", "     - 0.5"]
@@ -121,12 +121,26 @@ def test_model_table_columns_follow_the_corners(tmp_path):
 def test_model_table_missing_figure_fails(tmp_path):
     keys = [key for key, _, _ in datasheet_table.MODEL_FIGURES]
     with pytest.raises(MeasureError):
-        datasheet_table.model_table(model_runs(tmp_path, keys, skip=("slow_cold", "unit_ff")), "r")
+        datasheet_table.model_table([model_runs(tmp_path, keys, skip=("slow_cold", "unit_ff"))], "r")
 
 
 def test_model_table_missing_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
-        datasheet_table.model_table(str(tmp_path), "r")
+        datasheet_table.model_table([str(tmp_path)], "r")
+
+
+def test_model_table_first_folder_wins_and_second_fills(tmp_path):
+    keys = [key for key, _, _ in datasheet_table.MODEL_FIGURES]
+    first = model_runs(tmp_path / "model", keys[:3])
+    second = model_runs(tmp_path / "model_sweep", keys, offset=100.0)
+    lines = datasheet_table.model_table([first, second], "r").splitlines()
+    start = lines.index("   * - effective Cf")
+    assert lines[start + 2] == "     - 0"
+    start = lines.index("   * - offset in calibration, code 32")
+    assert lines[start + 2] == "     - 103"
+    lines = datasheet_table.model_table([second, first], "r").splitlines()
+    start = lines.index("   * - effective Cf")
+    assert lines[start + 2] == "     - 100"
 
 
 def test_printed_row_without_limit(tmp_path):
