@@ -8,16 +8,16 @@ vdd     vdd 0 pwl(0 0 {ramp} {vdd})
 * ------------------------------------------------------------------
 * Sensor: x = -1, -0.5, 0, 0.5, 1 after calibration
 * ------------------------------------------------------------------
-vc1     c1 0 pwl(0 0 216.5u 0 216.51u {vdd})
-vc2     c2 0 pwl(0 0 281.5u 0 281.51u {vdd})
-vc3     c3 0 pwl(0 0 346.5u 0 346.51u {vdd})
-vc4     c4 0 pwl(0 0 411.5u 0 411.51u {vdd})
+vc1     c1 0 pwl(0 0 181.5u 0 181.51u {vdd})
+vc2     c2 0 pwl(0 0 211.5u 0 211.51u {vdd})
+vc3     c3 0 pwl(0 0 241.5u 0 241.51u {vdd})
+vc4     c4 0 pwl(0 0 271.5u 0 271.51u {vdd})
 xsensor exp exn sens c1 c2 c3 c4 sensor4
 
 .control
 set num_threads=1
 save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) i(vdd) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.strobe)
-tran 10n 476.5u
+tran 10n 301.5u
 let diff = v(out) - v(vcm)
 let segments = (v(c1) + v(c2) + v(c3) + v(c4)) / vsupply
 let power = -v(vdd) * i(vdd)

@@ -50,6 +50,22 @@ def cycle_means(time, value, start, stop, period=PERIOD):
     return edges[:-1] + period / 2, np.diff(at_edges) / period
 
 
+def cycle_peak_to_peak(time, value, start, stop, period=PERIOD):
+    """Largest peak-to-peak of value inside one whole excitation cycle of [start, stop]."""
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"window {start:.3g}..{stop:.3g} s holds no whole cycle")
+    if start < time[0] or start + count * period > time[-1] + 1e-12:
+        raise MeasureError("window lies outside the record")
+    spans = []
+    for edge in start + period * np.arange(count):
+        inside = (time >= edge) & (time <= edge + period)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError(f"fewer than ten samples in the cycle at {edge:.3g} s")
+        spans.append(np.ptp(value[inside]))
+    return float(max(spans))
+
+
 def settled_value(time, value, start, stop, period=PERIOD, taus=None):
     """Final value of a first-order tail fitted to the cycle means of [start, stop].
 
@@ -113,13 +129,16 @@ def windows(time, count, after):
     """Intervals of constant sensor step count after the time 'after'.
 
     count is the number of sensor segments switched to the positive arm, as a waveform;
-    returns (k, start, stop) for each interval of constant k that ends after 'after'.
+    returns (k, start, stop) for each interval of constant k that ends after 'after'. Each
+    interval ends at its own last sample, so a coarse record (the model's, one sample a
+    half cycle) never lends an interval a sample of the next step.
     """
     state = np.rint(count).astype(int)
     change = np.flatnonzero(np.diff(state)) + 1
-    bounds = np.concatenate(([0], change, [len(time) - 1]))
+    firsts = np.concatenate(([0], change))
+    lasts = np.concatenate((change - 1, [len(time) - 1]))
     found = []
-    for first, last in zip(bounds[:-1], bounds[1:]):
+    for first, last in zip(firsts, lasts):
         start, stop = max(time[first], after), time[last]
         if stop - start > 0:
             found.append((int(state[first]), start, stop))

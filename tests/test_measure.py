@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-from measure import (PERIOD, MeasureError, cycle_means, full_scale_v, nonlinearity_pct,
+from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, nonlinearity_pct,
                      read_wrdata, settled_value, windows)
 
 
@@ -28,6 +28,23 @@ def test_cycle_means_need_a_whole_cycle():
     time = np.linspace(0, 10e-6, 1001)
     with pytest.raises(MeasureError):
         cycle_means(time, time, 1e-6, 2.5e-6)
+
+
+def test_cycle_peak_to_peak_takes_the_largest_cycle():
+    time = np.linspace(0, 20e-6, 20001)
+    amplitude = np.where(time < 10e-6, 0.002, 0.005)
+    wave = 0.3 + amplitude * np.sin(2 * np.pi * time / PERIOD)
+    assert cycle_peak_to_peak(time, wave, 0.0, 20e-6) == pytest.approx(0.010, rel=1e-3)
+    assert cycle_peak_to_peak(time, wave[::-1], 0.0, 20e-6) == pytest.approx(0.010, rel=1e-3)
+    assert cycle_peak_to_peak(time, wave, 0.0, 10e-6) == pytest.approx(0.004, rel=1e-3)
+
+
+def test_cycle_peak_to_peak_outside_the_record_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        cycle_peak_to_peak(time, time, 6e-6, 12e-6)
+    with pytest.raises(MeasureError):
+        cycle_peak_to_peak(time, time, 1e-6, 2.5e-6)
 
 
 def test_settled_value_extrapolates_the_tail():
@@ -77,6 +94,15 @@ def test_windows_follow_the_sensor_steps():
     assert [k for k, _, _ in found] == [2, 4, 0]
     assert found[0][1] == pytest.approx(30e-6)
     assert found[1][1] == pytest.approx(40e-6)
+
+
+def test_windows_end_at_their_own_last_sample():
+    time = 1e-6 * np.arange(50) + 1e-9
+    count = np.where(time < 20.5e-6, 2, 4).astype(float)
+    found = windows(time, count, 0.0)
+    assert found[0][2] == pytest.approx(20e-6, abs=2e-9)
+    assert found[1][1] == pytest.approx(21e-6, abs=2e-9)
+    assert found[1][2] == pytest.approx(49e-6, abs=2e-9)
 
 
 def test_read_wrdata_rejects_garbled_and_missing_files(tmp_path):
