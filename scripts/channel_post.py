@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (PERIOD, MeasureError, cycle_means, full_scale_v, nonlinearity_pct, read_wrdata,
-                     settled_value, windows)
+from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, nonlinearity_pct,
+                     read_wrdata, settled_value, windows)
 
 NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code", "strobe"]
 TRIAL_LENGTH = 16e-6
@@ -18,6 +18,7 @@ SETTLE_SKIP = 4e-6
 SHORTEST_STEP = 10e-6
 SHORT_WINDOW = 65e-6
 SETTLED_TAUS = 7
+RIPPLE_CYCLES = 5
 
 
 def rising_edges(time, value, level):
@@ -134,6 +135,8 @@ def figures(mode, points, time, wave, level, release, done):
         result["offset_before_pct"] = offset_before_trim(time, wave, level, release, done, tau, full_scale)
         result["rint_cint_us"] = tau * 1e6
         result["power_mw"] = power_mw(time, wave, zero["start_us"], zero["stop_us"])
+        end = zero["stop_us"] * 1e-6 - 0.1e-6
+        result["out_ripple_mvpp"] = 1e3 * cycle_peak_to_peak(time, wave["diff"], end - RIPPLE_CYCLES * PERIOD, end)
     elif mode == "ripple":
         quiet_zero = only(points, 0.0)["out_v"]
         shifts = [100.0 * (only(points, 0.0, state)["out_v"] - quiet_zero) / full_scale for state in (1, 2)]

@@ -74,6 +74,8 @@ def test_channel_offset_power_and_time(tmp_path, capsys):
     assert got["power_mw"] == pytest.approx(0.6, rel=1e-3)
     assert got["cal_time_us"] == pytest.approx(130, abs=0.05)
     assert got["code"] == 37
+    # 20 mV sine on the record
+    assert got["out_ripple_mvpp"] == pytest.approx(40.0, rel=0.01)
 
 
 def test_transfer_bow(tmp_path, capsys):
