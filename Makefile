@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/sam_*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic logic-check layout flow test pytest signoff transfer clean records crossings \
-        long-windows trim-step residual-seeds comparator-mismatch plots datasheet-tables
+        long-windows trim-step residual-seeds comparator-mismatch comparator-ringing plots datasheet-tables
 .DELETE_ON_ERROR:
 
 all: netlist rtl logic-check
@@ -182,7 +182,7 @@ RECORDS    := records/records.toml
 CROSSINGS  := ss_cold,ff_hot_low_supply,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot
 JOBS       ?= 4
 
-records: crossings long-windows trim-step residual-seeds comparator-mismatch
+records: crossings long-windows trim-step residual-seeds comparator-mismatch comparator-ringing
 
 crossings: netlist rtl layout
 	@mkdir -p build/records
@@ -218,6 +218,13 @@ comparator-mismatch: netlist
 	@mkdir -p build/records
 	signoff sim records/comparator.toml comparator --corner slow_cold --samples 200 -j $(JOBS) \
 	    --out build/records/comparator_mismatch | tee build/records/comparator_mismatch.log
+
+# The comparator bench's own sequence, with mismatch drawn in the integrator,
+# bias and vcm as well. ring_pp_uv shows any oscillation in the lossy state.
+comparator-ringing: netlist
+	@mkdir -p build/records
+	signoff sim records/comparator.toml comparator --corner slow_cold --samples 40 -j $(JOBS) \
+	    --at neighbours_mismatch=1 --out build/records/comparator_ringing | tee build/records/comparator_ringing.log
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@
 
 .param shift = 0
 .param start = 0
+.param neighbours_mismatch = 0
 
 * ------------------------------------------------------------------
 * Supply and controls
@@ -29,13 +30,14 @@ cout    out         0  10p
 * Bias, references and the integrator, held lossy
 * ------------------------------------------------------------------
 * OUT moves by -Rint/Rin times the step at ina. The neighbours take no
-* mismatch draw, so that a mismatch sample holds the comparator's own
-* offset. Some slow_cold draws of the integrator oscillate near 31 MHz in
-* the lossy state, and would void the trip point of that sample.
+* mismatch draw unless neighbours_mismatch is set to 1 (--at), so that a
+* mismatch sample holds the comparator's own offset. ring_pp_uv is the
+* worst peak-to-peak of OUT late in the bisection runs, which shows any
+* oscillation of the integrator in its lossy state.
 xnext   vdd en settle ina vcm out cal int_rst         neighbours
 
 .subckt neighbours vdd en settle ina vcm out cal int_rst
-.param MC_MM_SWITCH=0
+.param MC_MM_SWITCH={neighbours_mismatch}
 xbias   vdd 0 en ib_ca ib_int                          sam_bias
 * ib_ca load, the input device of the charge amplifier's op-amp
 xcaib   ib_ca ib_ca 0 0  sky130_fd_pr__nfet_01v8  w=10 l=1 nf=2
@@ -61,6 +63,7 @@ cw_clock  xcomp.clock  0  20f
 .control
 set num_threads=1
 save out vcm cmp strobe vdd i(vdd)
+let ring_pp = 0
 
 * ------------------------------------------------------------------
 * Source offset for a given OUT - VCM
@@ -96,6 +99,10 @@ repeat 10
   alterparam shift = $source
   reset
   tran 20n 19.5u
+  meas tran late_pp pp v(out) from=17u to=18.9u
+  if late_pp gt ring_pp
+    let ring_pp = late_pp
+  end
   let window = (time gt 18.9u) * (time lt 18.99u)
   let gap = mean((v(out) - v(vcm)) * window) / mean(window)
   set gap = "$&gap"
@@ -113,6 +120,8 @@ let trip = ($gap_low + $gap_high) / 2
 set trip = "$&trip"
 let trip_offset_mv = $trip * 1e3
 echo "trip_offset_mv = $&trip_offset_mv"
+let ring_pp_uv = ring_pp * 1e6
+echo "ring_pp_uv = $&ring_pp_uv"
 
 * ------------------------------------------------------------------
 * Decision time, kickback and supply charge

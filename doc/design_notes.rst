@@ -312,6 +312,79 @@ test. In the Verilator bench a point exactly on a decision threshold leaves a re
 half a unit, which rounding put 1e-15 fF over the limit with a unit of 7.9 fF. The residual check
 carries an allowance of one part in 1e9.
 
+1.39 Integrator oscillation under mismatch
+------------------------------------------
+An oscillation of the integrator near 31 MHz was seen while the comparator was sized, in some
+mismatch draws of the comparator bench's lossy state at slow_cold. Since then that bench's
+neighbours (sam_bias, sam_vcm and sam_integ) have drawn no mismatch. The oscillation was not
+reproduced. The table lists what was searched, all at slow_cold with sam_integ from its schematic.
+The ringing figure of the comparator bench (ring_pp_uv) is the largest peak-to-peak of OUT between
+17 and 18.9 us in any of its ten bisection runs, which keep the bench's own tolerances and operating
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Tree
+     - Samples
+     - Result
+   * - comparator bench, mismatch in every cell (`make comparator-ringing`, run comparator_ringing40)
+     - this tree
+     - samples 1 to 40
+     - ring_pp_uv 0.29 to 0.48 uV
+   * - the same sequence, second draw (--seed 2, run search20_seed2)
+     - this tree
+     - samples 20001 to 20020
+     - ring_pp_uv 0.29 to 0.72 uV
+   * - the same sequence (run search40_ecf945a)
+     - commit ecf945a, where the bench first drove the comparator from the integrator (op-amp at the
+       default sizes, Cc 7 pF)
+     - samples 1 to 40
+     - ring_pp_uv 0.29 to 0.55 uV
+   * - opamp_ringing bench, five op-amp states (run ring_mc40_slow_cold)
+     - this tree
+     - samples 1 to 40
+     - no undamped state, worst decay -57.8 dB (integrator, lossy)
+   * - opamp_ringing bench (run ring_mc40_ecf945a)
+     - commit ecf945a
+     - samples 1 to 40
+     - no undamped state, worst decay -61.6 dB
+
+The runs search20_seed2 and search40_ecf945a used a copy of the comparator deck with the same two
+changes that the committed deck now holds (the ringing figure and mismatch in the neighbours). On
+this tree that copy gave the same figures as comparator_ringing40 for every seed (run search40).
+
+The stability bench opens each loop at its op-amp's output port, so the class-AB control stays
+closed: the floating pair M21 and M22 between x and y, with its gates on the replica stacks (M23,
+M24 and M15 on vbp2, M25 and M26 on vbn2, fed by M16 and M17). A right-half-plane pole inside that
+loop would not show as a low margin. ngspice's pole-zero analysis could not settle the question. For
+the integrator in its lossy state with its bias and vcm (nominal devices, slow_cold) it returned 420
+poles, 338 of them with a positive real part up to 1.5e7 rad/s, while a 2 ms transient of the same
+circuit moved OUT by -1.255 mV after a 1 mV input step and held it within 6 pV peak-to-peak over the
+last millisecond. The same analysis finds the single pole of a kit resistor and MIM capacitor alone,
+so it fails on the size of the circuit, and the loops were checked in time instead (runs
+scratch/pz_run and scratch/long_integ, schematic).
+
+The opamp_ringing bench holds samsync_analog static at code 32 and x = 0, as the stability bench
+does, and steps it through both cells in reset, the integrating state (both Rint open, charge
+amplifier in operation) and the lossy state. In each state it kicks both op-amps with 36 fC into
+their outputs and a 10 mV supply step, which reaches the bias lines of the class-AB control. The
+decay figure is the largest departure from a quadratic fit 1.0 to 1.5 us after the kick against the
+same 0 to 0.5 us after it, and a state is counted as undamped above -20 dB. Every state of both
+op-amps decays by at least 57.8 dB, to 1.5 uV or less, in the 40 samples above. With the
+integrator's Cc lowered from 15 to 1.5 pF in a scratch copy, the bench counts three undamped states
+at slow_cold (run ring_fault_cc), the integrator oscillating at 6 MHz with 0.8 V peak-to-peak. That
+fault is a main-loop one, because no fault of the local loop was found to plant. Every opamp_ringing
+run simulates sam_ca from its extracted layout and the other cells from their schematics.
+
+No device was changed. The row opamp_ringing (none of the five states undamped, five samples at each
+corner) now runs the bench in CI. Its worst decay is -62.8 dB at tt, -58.7 dB at slow_cold and -63.6
+dB at fast_hot (run opamp_ringing_3c), at about 20 CPU-s a sample. The comparator bench still draws
+no mismatch in its neighbours unless neighbours_mismatch is set to 1, because its record defines the
+trip point of the comparator's own devices. On nominal devices its trip point is unchanged: 0.0055,
+0.0049 and 0.0065 mV at tt, slow_cold and fast_hot (run comparator_trip_3c).
+
 2 Residual offset after calibration
 ===================================
 

@@ -26,6 +26,10 @@ the bench, and every other cell from its schematic with the estimated wire loads
      - comparator alone with its real neighbours, slow_cold
      - 200 fixed-seed samples
      - sigma 0.163 mV (section 3)
+   * - `make comparator-ringing`
+     - comparator with mismatch drawn in its neighbours as well, slow_cold
+     - 40 fixed-seed samples (run comparator_ringing40, the target's command with -j 2)
+     - late peak-to-peak of OUT 0.29 to 0.48 uV, no oscillation seen (design notes, section 1.39)
    * - `make long-windows`
      - long_windows, slow_cold
      - 1
