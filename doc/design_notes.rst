@@ -380,10 +380,12 @@ run simulates sam_ca from its extracted layout and the other cells from their sc
 
 No device was changed. The row opamp_ringing (none of the five states undamped, five samples at each
 corner) now runs the bench in CI. Its worst decay is -62.8 dB at tt, -58.7 dB at slow_cold and -63.6
-dB at fast_hot (run opamp_ringing_3c), at about 20 CPU-s a sample. The comparator bench still draws
-no mismatch in its neighbours unless neighbours_mismatch is set to 1, because its record defines the
-trip point of the comparator's own devices. On nominal devices its trip point is unchanged: 0.0055,
-0.0049 and 0.0065 mV at tt, slow_cold and fast_hot (run comparator_trip_3c).
+dB at fast_hot (run opamp_ringing_3c), at about 20 CPU-s a sample. Five samples at each of the six
+corner crossings of the design records gave no undamped state either, with a worst decay of -60.0 dB
+at ss_rc_low_cold (run opamp_ringing_crossings). The comparator bench still draws no mismatch in its
+neighbours unless neighbours_mismatch is set to 1, because its record defines the trip point of the
+comparator's own devices. On nominal devices its trip point is unchanged: 0.0055, 0.0049 and 0.0065
+mV at tt, slow_cold and fast_hot (run comparator_trip_3c).
 
 2 Residual offset after calibration
 ===================================
