@@ -194,6 +194,8 @@ datasheet-tables: $(PACKAGES)
 	    --pair signoff/samsync_ca.toml build/signoff/samsync_ca/spec/values.csv \
 	    --run "$(RUN)" doc/characteristics.rst
 	$(TABLE) --model-runs build/signoff/samsync/spec/model build/signoff/samsync/spec/model_sweep --run "$(RUN)" doc/model_parameters.rst
+	$(TABLE) --channel-runs build/signoff/samsync/spec/channel signoff/samsync.toml --run "$(RUN)" \
+	    doc/channel_corners.rst
 
 # ------------------------------------------------------------------
 # Records, outside CI

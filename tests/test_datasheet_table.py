@@ -7,6 +7,7 @@ import sys
 import pytest
 
 HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import datasheet_table
 from measure import MeasureError
@@ -155,3 +156,47 @@ def test_printed_row_without_limit(tmp_path):
 
 def test_cells_escape_rst_markup():
     assert datasheet_table.text_cell("|model - transistors| at x*2") == "\\|model - transistors\\| at x\\*2"
+
+
+def channel_runs(tmp_path, skip=None, garble=None):
+    figures = {"tt": (410.0, 16.0, 0.8, 0.5), "slow_cold": (330.0, 19.4, 0.47, 0.9),
+               "fast_hot": (508.0, 13.3, 1.4, 0.6)}
+    for corner, (full_scale, tau, power, ripple) in figures.items():
+        folder = tmp_path / "channel" / corner
+        folder.mkdir(parents=True)
+        values = {"code": 32, "full_scale_mv": full_scale, "rint_cint_us": tau, "power_mw": power,
+                  "out_ripple_mvpp": ripple}
+        text = "".join(f"{k} = {v}\n" for k, v in values.items() if (corner, k) != skip)
+        if garble and garble[0] == corner:
+            text = text.replace(f"{garble[1]} = ", f"{garble[1]} = x")
+        (folder / "post.log").write_text(text)
+    return str(tmp_path / "channel")
+
+
+def column(text, label, index):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {label}")
+    return lines[start + 2 + index]
+
+
+def test_channel_table_derives_bandwidth_sensitivity_and_current(tmp_path):
+    config = os.path.join(ROOT, "signoff", "samsync.toml")
+    text = datasheet_table.channel_table(channel_runs(tmp_path), config, "r")
+    # 1 / (2 pi 16 us) is 9.947 kHz; 19.4 us gives 8.204 kHz
+    assert column(text, "bandwidth, 1 / (2 pi Rint Cint)", 0) == "     - 9.947"
+    assert column(text, "bandwidth, 1 / (2 pi Rint Cint)", 1) == "     - 8.204"
+    assert column(text, "sensitivity", 0) == "     - 102.5"
+    # 0.47 mW at 1.62 V against 1.4 mW at 1.98 V
+    assert column(text, "supply current", 1) == "     - 290.1"
+    assert column(text, "supply current", 2) == "     - 707.1"
+    assert column(text, "full scale over VDD", 2) == "     - 256.6"
+
+
+def test_channel_table_missing_or_garbled_figure_fails(tmp_path):
+    config = os.path.join(ROOT, "signoff", "samsync.toml")
+    with pytest.raises(MeasureError):
+        datasheet_table.channel_table(channel_runs(tmp_path / "a", skip=("fast_hot", "rint_cint_us")), config, "r")
+    with pytest.raises(MeasureError):
+        datasheet_table.channel_table(channel_runs(tmp_path / "b", garble=("tt", "power_mw")), config, "r")
+    with pytest.raises(MeasureError):
+        datasheet_table.channel_table(str(tmp_path / "none"), config, "r")
