@@ -35,7 +35,7 @@ cdemod  ca_out 0 2p
 * ------------------------------------------------------------------
 * Integrator, lossy for the gain, in reset for the step
 * ------------------------------------------------------------------
-vrefint ref_int 0 pulse({vref} {vref + step} 2u 1n 1n 6u 20u)
+vrefint ref_int 0 pulse({vref - step / 2} {vref + step / 2} 2u 1n 1n 6u 20u)
 rrefint ref_int vcm 50
 vina    ina_src 0 {vref}
 rina    ina_src ina 1k
@@ -76,19 +76,20 @@ let int_gain_db = db(abs(deriv(v(out))) / abs(deriv(v(xint.nb) - v(xint.na))) + 
 meas dc int_gain_min_db min int_gain_db from=$&int_low to=$&int_high
 echo "int_gain_min_db = $&int_gain_min_db"
 
-* integrator follower in reset, 0.4 V step up and down on vcm
+* integrator follower in reset, 0.2 V steps on vcm about mid-rail, which
+* keep its input common mode inside the range it has in operation
 alterparam hold = 1
-alterparam step = 0.4
+alterparam step = 0.2
 reset
 tran 0.5n 16u
-let level20 = mid + 0.08
-let level80 = mid + 0.32
+let level20 = mid - 0.06
+let level80 = mid + 0.06
 meas tran rise20 when v(out)=$&level20 rise=1
 meas tran rise80 when v(out)=$&level80 rise=1
 meas tran fall80 when v(out)=$&level80 fall=1
 meas tran fall20 when v(out)=$&level20 fall=1
-let int_slew_rise_v_per_us = 0.24e-6 / (rise80 - rise20)
-let int_slew_fall_v_per_us = 0.24e-6 / (fall20 - fall80)
+let int_slew_rise_v_per_us = 0.12e-6 / (rise80 - rise20)
+let int_slew_fall_v_per_us = 0.12e-6 / (fall20 - fall80)
 echo "int_slew_rise_v_per_us = $&int_slew_rise_v_per_us"
 echo "int_slew_fall_v_per_us = $&int_slew_fall_v_per_us"
 .endc

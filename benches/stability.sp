@@ -126,12 +126,16 @@ let int_pm = min(int_pm_lossy, int_pm_reset)
 let ca_loop_gain_500k = 10^(db_ca_500k / 20)
 let ca_crossover_mhz = fc_ca_op / 1e6
 let int_crossover_mhz = fc_int_op / 1e6
+let ca_reset_crossover_mhz = fc_ca_rst / 1e6
+let int_reset_crossover_mhz = fc_int_rst / 1e6
 echo "ca_pm_operation_deg = $&ca_pm_operation"
 echo "ca_pm_reset_deg = $&ca_pm_reset"
 echo "int_pm_lossy_deg = $&int_pm_lossy"
 echo "int_pm_reset_deg = $&int_pm_reset"
 echo "ca_crossover_mhz = $&ca_crossover_mhz"
 echo "int_crossover_mhz = $&int_crossover_mhz"
+echo "ca_reset_crossover_mhz = $&ca_reset_crossover_mhz"
+echo "int_reset_crossover_mhz = $&int_reset_crossover_mhz"
 echo "ca_loop_gain_500k = $&ca_loop_gain_500k"
 echo "ca_pm_deg = $&ca_pm"
 echo "int_pm_deg = $&int_pm"
