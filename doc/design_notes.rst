@@ -387,6 +387,49 @@ neighbours unless neighbours_mismatch is set to 1, because its record defines th
 comparator's own devices. On nominal devices its trip point is unchanged: 0.0055, 0.0049 and 0.0065
 mV at tt, slow_cold and fast_hot (run comparator_trip_3c).
 
+1.40 Full scale from the calibration trials
+-------------------------------------------
+The channel bench's x = 1 window was to be dropped by taking the full scale from the first two
+calibration trials (code steps of known charge) and Rint Cint. In the tt channel run the residues
+before the six strobes give 1.0025 mV a code between codes 32 and 48 but 0.972 to 0.976 mV a code
+over the later, smaller steps, so the slope alone is uncertain by 3 %. The charge of a code is not
+known either: the model bench measures an effective unit of 9.31 fF at tt against the 8 fF drawn,
+because the unit's edge capacitance and its plate wiring add to it. With that unit the trials give a
+full scale of 433 mV against the 410.2 mV of the x = 1 step (5.6 % high), and with the drawn unit
+504 mV. Neither is within 1 % of the direct figure, so the x = 1 step stays and its window was
+shortened instead (section 1.41).
+
+1.41 Settling windows after calibration
+---------------------------------------
+Each level after calibration is the asymptote of a first-order tail fitted to the cycle means of
+its window, so a window needs far less than the 7 tau of a plain mean. The channel bench kept x = 0
+until 216.5 us and x = 1 until 281.5 us. Fitting the same tt, slow_cold and fast_hot runs to windows
+ending at 191.5 us for x = 0 and 30 us after the x = 1 step moved the offset by -0.0001, -0.0050 and
++0.0008 % FS and the full scale by +0.001, +0.013 and 0.000 %. At slow_cold the tail after
+calibration starts at -5.4 mV and is not purely first order (fitted tau 17.8 to 18.2 us against
+19.36 us at x = 1), so an x = 0 window ending at 181.5 us moved the offset by -0.009 % FS and the
+longer one was kept. The channel deck now steps x at 191.5 us and ends at 221.5 us, and its three
+nominal runs agree with the long deck as the table shows (doc/records.rst, section 7). The model
+bench's channel deck and the transfer deck take the same 30 us windows.
+
+The model's record has one sample a half cycle, and each window used to end at the first sample of
+the next step, which lent the last cycle mean part of that step. With 30 us windows this put the
+model's level at x = 0.5 and tt 5 mV high (agreement 1.20 % FS). Every window now ends at its own
+last sample, and the model reads 205.27 mV against the transistors' 205.73 mV, as before the cut.
+
+The ripple bench was cut in the same way (windows of 44 us for both ripple phases) and moved its
+shift at slow_cold from -0.169 to -0.102 % FS, which no truncation of the long run explains, so its
+windows were left at 60 us. The front-end block run of the model bench was tried with a 10 ns step
+ceiling in place of 2 ns. It moved the trim unit from 11.06 to 11.30 fF, the edge slew from 33.5 to
+26.5 V/us and the model's code from 33 to 32 at slow_cold, and was not taken.
+
+1.42 Solver tolerance of the channel bench
+------------------------------------------
+reltol = 2e-3 in place of the default 1e-3 cut a 221.5 us channel run from 328 to 223 CPU-s at tt
+and from 289 to 236 CPU-s at slow_cold, with the code unchanged and the offset within 0.0007 % FS.
+At fast_hot it ended the search at code 15 in place of 30, with -3.0 % FS of offset, because the
+looser tolerance is taken by the comparator's decisions. It is not used.
+
 2 Residual offset after calibration
 ===================================
 

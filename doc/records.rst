@@ -42,8 +42,12 @@ the bench, and every other cell from its schematic with the estimated wire loads
      - the shortest bench of each block at six crossings
      - 42
      - doc/crossings.rst
+   * - `signoff sim` of the channel bench
+     - channel, tt, slow_cold and fast_hot
+     - 9
+     - long and short windows and a looser tolerance compared (section 7)
    * - model sweeps (in every CI run)
-     - model, tt, slow_cold and fast_hot
+     - model_sweep, tt, slow_cold and fast_hot
      - 3
      - 41-point nonlinearity 0.104 % FS worst, residual over the offset sweep -0.106 to +0.218 % FS
        (section 6)
@@ -177,7 +181,7 @@ design notes, section 2.
 6 Model sweeps
 ==============
 
-The channel model runs in milliseconds, so the model bench of every CI run carries the two sweeps
+The channel model runs in milliseconds, so the model_sweep bench of every CI run carries the two sweeps
 that are too long for the transistors: the 41-point sweep of x from -1 to +1 after the model's own
 calibration, and the sweep of the channel's input offset over +-3 LSB in 0.05 LSB steps, with a
 full calibration at each of the 121 steps. The model's parameters come from the block runs of the
@@ -211,3 +215,101 @@ operation differently (design notes, section 2). The residual stays inside the +
 every offset, and inside the +-0.2 % FS stretch limit except at slow_cold, where it reaches
 +0.218 % FS. The datasheet (section 6) plots both sweeps at tt.
 
+
+7 Shorter channel windows and a looser solver tolerance
+=======================================================
+
+The channel deck of commit 1bfe197 held x = 0 until 216.5 us and x = 1 until 281.5 us. The deck of
+commit c46611f steps x at 191.5 us and ends at 221.5 us (design notes, section 1.41). Each was run
+once with `signoff sim signoff/samsync.toml channel --corner CORNER --samples 0` on nominal devices,
+with sam_ca from its extracted layout. The short deck was also run with reltol = 2e-3 (design
+notes, section 1.42). CPU-s is user time read with GNU time, and points are the data rows of the
+transient. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deck
+     - Code
+     - Offset (% FS)
+     - Full scale (mV)
+     - Rint Cint (us)
+     - CPU-s
+     - Points
+   * - tt
+     - long
+     - 32
+     - +0.1174
+     - 410.25
+     - 16.099
+     - 400
+     - 71,174
+   * - tt
+     - short
+     - 32
+     - +0.1173
+     - 410.25
+     - 16.099
+     - 328
+     - 55,739
+   * - tt
+     - short, reltol 2e-3
+     - 32
+     - +0.1175
+     - 410.25
+     - 16.099
+     - 223
+     - 45,342
+   * - slow_cold
+     - long
+     - 32
+     - -0.0755
+     - 329.25
+     - 19.357
+     - not timed
+     - 72,400
+   * - slow_cold
+     - short
+     - 32
+     - -0.0805
+     - 329.29
+     - 19.359
+     - 289
+     - 56,788
+   * - slow_cold
+     - short, reltol 2e-3
+     - 32
+     - -0.0812
+     - 329.29
+     - 19.359
+     - 236
+     - 45,818
+   * - fast_hot
+     - long
+     - 30
+     - +0.0199
+     - 507.73
+     - 13.335
+     - not timed
+     - 70,190
+   * - fast_hot
+     - short
+     - 30
+     - +0.0206
+     - 507.73
+     - 13.336
+     - 279
+     - 54,820
+   * - fast_hot
+     - short, reltol 2e-3
+     - 15
+     - -3.015
+     - 507.76
+     - 13.336
+     - 215
+     - 43,595
+
+The short deck keeps the code at every corner, the offset within 0.005 % FS and the full scale within
+0.013 %, and saves 60 us of the 281.5 us and 22 % of the time points (18 % of the CPU time at tt). The looser tolerance ends
+the search at code 15 at fast_hot and is not used.
