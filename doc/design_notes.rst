@@ -312,6 +312,176 @@ test. In the Verilator bench a point exactly on a decision threshold leaves a re
 half a unit, which rounding put 1e-15 fF over the limit with a unit of 7.9 fF. The residual check
 carries an allowance of one part in 1e9.
 
+1.39 Cascoded second stage trial
+--------------------------------
+The specification names a cascoded inverter second stage, and the first release drives the output
+from the class-AB devices M11 and M14 directly (section 1.20). A cascode was tried in series with
+each output device, between it and out (PMOS M12 and NMOS M13), in both instances, on the
+schematic. The class-AB control of the first release was kept. Each cascode gate came from a
+stack of a one-finger replica of its cascode over a device that sets the output device's drain,
+fed by a copy of the replica current (vcn from two copies of M16 and M17, vcp from a copy of
+M26), so the bias follows the op-amp's own current. Cc and Rc were unchanged (1.2 pF and 8 kohm
+in sam_ca, 15 pF and 2 kohm in sam_integ). A trial passed only if every output device, main and
+cascode, kept vds - vdsat above 0.05 V at its instance's output extremes widened by 0.1 V at tt,
+slow_cold, fast_hot and the two ss crossings at 1.62 V with low resistors and capacitors, if both
+op-amps kept 60 degrees at slow_cold and ss_rc_low_cold, and if each kept 60 dB of open-loop gain
+over its output range.
+
+The extremes were measured on the first release in the linearity bench (schematic, x = -1 and +1).
+ca_out is given as its lowest and highest value, and OUT as the mean over the last 20 us of each
+level. They are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ca_out (V)
+     - OUT (V)
+     - Integrator input common mode (V)
+   * - tt
+     - 0.461 to 1.327
+     - 0.479 to 1.327
+     - 0.802 to 0.998
+   * - slow_cold
+     - 0.430 to 1.165
+     - 0.483 to 1.148
+     - 0.733 to 0.888
+   * - fast_hot
+     - 0.468 to 1.504
+     - 0.459 to 1.526
+     - 0.867 to 1.112
+   * - ss_rc_low_cold
+     - 0.363 to 1.234
+     - 0.370 to 1.252
+     - 0.709 to 0.910
+   * - ss_rc_low_hot
+     - 0.370 to 1.231
+     - 0.375 to 1.248
+     - 0.709 to 0.909
+
+The margins and the gain come from a static bench that was kept out of the project. It holds the
+analog core at bench logic levels as the stability bench does, moves ca_out with a bench current
+into sens through Rf, and moves OUT with a bench current into the integrator's summing node whose
+common part reproduces the input common mode above. The open-loop gain is the ratio of each
+op-amp's output to its input difference in an AC analysis at 1 Hz at each level. Phase margins are
+from the stability bench. All figures are from the schematic.
+
+Three attempts were made. The first used plain cascodes (M12 60/0.5, M13 20/0.5, 20 times their
+replicas) with the bias devices of the stacks at L = 2 um. The cascodes cost 8 degrees of the
+charge amplifier's margin, as in section 1.20, and the quiescent current fell from 45 to 37 uA at
+slow_cold, because M11 and M14 now work at a lower drain voltage than their diode replicas. The
+second lifted the cascode poles with short cascodes (M12 60/0.35, M13 20/0.25), restored the
+current with M14 at 12 fingers of M26, and held the cascode gates with 1 pF to their rails. Turning
+each cascode in turn into a closed switch (gate at the far rail) showed that the PMOS cascode cost
+2.4 degrees and the NMOS one 1.1 degrees at ss_rc_low_cold, the gate decoupling gave 0.2 degrees,
+and Rc of 5 or 12 kohm in place of 8 kohm lost about 6 degrees. The third put the output devices in
+weak inversion at the same quiescent current (M11 90/0.5, M14 36/0.5, every replica and copy three
+times wider, M12 180/0.35, M13 60/0.25) and scaled the stack devices with mirror_l, so that each
+instance gets its own split. The lower density raised the output stage's gm and the margin with it.
+The table below gives the figures of each attempt. Margins and gains are the worst of both
+instances, and the margin of the first release's single devices is given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First release
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - charge amplifier margin, slow_cold / ss_rc_low_cold
+     - 74.5 / 64.9 degrees
+     - 66.0 / 56.8 degrees
+     - 69.1 / 59.8 degrees
+     - 66.9 / 63.7 degrees
+   * - integrator margin, slow_cold / ss_rc_low_cold
+     - 79.7 / 70.6 degrees
+     - 72.8 / 63.8 degrees
+     - 76.3 / 67.1 degrees
+     - 78.2 / 69.9 degrees
+   * - least vds - vdsat, slow_cold
+     - +0.213 V
+     - +0.031 V (M12, CA high end)
+     - -0.016 V (M12, CA high end)
+     - +0.093 V (M14, integrator low end)
+   * - least vds - vdsat, ss_rc_low_cold
+     - +0.139 V
+     - -0.073 V (M12, CA high end)
+     - -0.115 V (M12, CA high end)
+     - -0.002 V (M13, CA low end)
+   * - least vds - vdsat, tt
+     - +0.133 V
+     - -0.111 V (M12, CA high end)
+     - -0.160 V (M12, CA high end)
+     - +0.049 V (M12, CA high end)
+   * - least vds - vdsat, fast_hot
+     - -0.034 V (M11, CA high end)
+     - -0.354 V (M12, CA high end)
+     - -0.394 V (M12, CA high end)
+     - -0.091 V (M13, CA low end)
+   * - least vds - vdsat, ss_rc_low_hot
+     - -0.034 V (M11, CA high end)
+     - -0.328 V (M12, CA high end)
+     - -0.357 V (M12, CA high end)
+     - -0.188 V (M13, CA low end)
+   * - quiescent current CA / integrator, slow_cold
+     - 45 / 25 uA
+     - 37 / 19 uA
+     - 43 / 22 uA
+     - 46 / 23 uA
+   * - quiescent current CA / integrator, tt
+     - 91 / 45 uA
+     - 78 / 36 uA
+     - 88 / 41 uA
+     - 99 / 48 uA
+   * - quiescent current CA / integrator, fast_hot
+     - 165 / 83 uA
+     - 147 / 68 uA
+     - 164 / 76 uA
+     - 203 / 102 uA
+   * - quiescent current CA / integrator, ss_rc_low_cold
+     - 51 / 37 uA
+     - 44 / 30 uA
+     - 50 / 34 uA
+     - 69 / 36 uA
+   * - quiescent current CA / integrator, ss_rc_low_hot
+     - 105 / 74 uA
+     - 96 / 65 uA
+     - 109 / 73 uA
+     - 158 / 87 uA
+   * - least open-loop gain over the output range, slow_cold
+     - 74.1 dB
+     - 77.5 dB
+     - 76.8 dB
+     - 75.6 dB
+
+The first attempt failed the margin at ss_rc_low_cold, and the first two failed the saturation rule
+at every corner. The third met the margin and the saturation rule at slow_cold with 0.093 V in
+hand, and failed the rule at every other corner.
+
+The cause is the quiescent current, which follows the beta-multiplier bias. From slow_cold to
+fast_hot it rises 3.7 times in the first release (45 to 165 uA), because the bias keeps gm constant
+as the mobility falls, so the saturation voltage of a fixed device rises with the temperature. At
+ss_rc_low_hot the charge amplifier's widened high end (1.331 V) leaves 0.289 V at 1.62 V for the
+two PMOS devices, and its low end (0.270 V) leaves 0.270 V for the two NMOS devices. The first
+release's pull-up alone needs 0.320 V there and already misses the rule by 0.034 V. A cascoded pair
+with 0.05 V in hand each needs a vdsat of at most 0.095 V per device. Full saturation in weak
+inversion takes about 4 kT/q a device, 0.137 V at 125 C, so two devices need 0.274 V before any
+margin. The model's vdsat approaches 2 kT/q (0.069 V) only in deep weak inversion, at about 0.1 uA
+per square, which is a W/L of about 1000 for each device at 100 uA and puts several picofarads on y
+and x against a Cc of 1.2 pF (an estimate from M12 in the third attempt, whose vdsat was 0.108 V at
+0.3 uA per square). At fast_hot (1.98 V) the high end of 1.604 V leaves 0.376 V against the first
+release's pull-up at 0.406 V. Reducing the integrator's swing would not help, because the charge
+amplifier, whose swing is set by the signal, fails at the same corners. That reduction was not run,
+and the residual budget of the samsync architecture, section 4, is unchanged.
+
+The first release's stage stays, and the cascoded second stage stands in signoff/pending as an
+unbuilt part of the specification. Two findings of the static bench concern the first release
+itself. The charge amplifier's open-loop gain at its high extreme is 58.7 dB at fast_hot and 57.7
+dB at ss_rc_low_hot, and the integrator's is 57.8 dB at its high extreme at ss_rc_low_cold, where
+the input common mode of 0.91 V brings the input pair to the edge of triode (section 1.28). The
+linearity bench's chord gain between x = -1 and +1 stays at 74.5 dB or more at every corner.
+
 2 Residual offset after calibration
 ===================================
 
