@@ -35,13 +35,19 @@ def read_wrdata(path, names):
 # Cycle averages and settling
 # ------------------------------------------------------------------
 
-def cycle_means(time, value, start, stop, period=PERIOD):
-    """Mean of value over each whole excitation cycle inside [start, stop]."""
+def whole_cycles(time, start, stop, period=PERIOD):
+    """Number of whole excitation cycles in [start, stop], which must lie inside the record."""
     count = int(np.floor((stop - start) / period + 1e-9))
     if count < 1:
         raise MeasureError(f"window {start:.3g}..{stop:.3g} s holds no whole cycle")
     if start < time[0] or start + count * period > time[-1] + 1e-12:
         raise MeasureError("window lies outside the record")
+    return count
+
+
+def cycle_means(time, value, start, stop, period=PERIOD):
+    """Mean of value over each whole excitation cycle inside [start, stop]."""
+    count = whole_cycles(time, start, stop, period)
     edges = start + period * np.arange(count + 1)
     grid = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
     wave = np.interp(grid, time, value)
@@ -52,11 +58,7 @@ def cycle_means(time, value, start, stop, period=PERIOD):
 
 def cycle_peak_to_peak(time, value, start, stop, period=PERIOD):
     """Largest peak-to-peak of value inside one whole excitation cycle of [start, stop]."""
-    count = int(np.floor((stop - start) / period + 1e-9))
-    if count < 1:
-        raise MeasureError(f"window {start:.3g}..{stop:.3g} s holds no whole cycle")
-    if start < time[0] or start + count * period > time[-1] + 1e-12:
-        raise MeasureError("window lies outside the record")
+    count = whole_cycles(time, start, stop, period)
     spans = []
     for edge in start + period * np.arange(count):
         inside = (time >= edge) & (time <= edge + period)
