@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * The bench drives ca_out through 100 ohm in place of the charge
 * amplifier, whose loop is left open at its own output. ca_out rests at
-* vdd/2 until 70 us, then steps by 2 amp in time with the demodulator,
+* vdd/2 until 40 us, then steps by 2 amp in time with the demodulator,
 * which commutes on the real excitation clock. The lossy output settles
 * to its offset, then to the offset plus G times the demodulated input.
 * A static demodulator was tried first: its gain was 0.7 to 1.3 % above
@@ -35,7 +35,7 @@ rcarst  vdd ca_rst 100
 rstrobe strobe 0 100
 
 * charge amplifier's output, edges 10 ns after the clock's
-vca     ca_src 0 pulse({vdd / 2} {vdd / 2 + 2 * amp} 70.01u 20n 20n 980n 2u)
+vca     ca_src 0 pulse({vdd / 2} {vdd / 2 + 2 * amp} 40.01u 20n 20n 980n 2u)
 rca     ca_src ca_out 100
 
 xdut    vdd 0 clk rst_n exp exn sens out vcm ca_out ca_open out
@@ -54,7 +54,7 @@ ccmp    cmp 0 5f
 .control
 set num_threads=1
 save v(out) v(vcm) v(ca_out) v(xdut.dm) v(xdut.dmb)
-tran 10n 150u
+tran 10n 82u
 wrdata model_integ.dat v(out) v(vcm) v(ca_out) v(xdut.dm) v(xdut.dmb)
 .endc
 .end

@@ -600,6 +600,27 @@ and from 289 to 236 CPU-s at slow_cold, with the code unchanged and the offset w
 At fast_hot it ended the search at code 15 in place of 30, with -3.0 % FS of offset, because the
 looser tolerance is taken by the comparator's decisions. It is not used.
 
+1.44 Step ceiling of the channel decks
+--------------------------------------
+The channel decks ran with a 10 ns step ceiling. With 50 ns the short channel deck took 226, 238
+and 217 CPU-s at tt, slow_cold and fast_hot against 328, 289 and 279 CPU-s, and 40,713 in place of
+55,739 time points at tt. The code stayed at 32, 32 and 30, the offset moved by 0.00002 % FS at
+each corner and the full scale not at all (doc/records.rst, section 7). The edges of the excitation,
+the clock and the logic set the steps, and the ceiling only held the steps between them short. All
+channel decks (channel, transfer, linearity, ripple and the model bench's channel) now take 50 ns.
+
+With the ceiling and the shorter windows of section 1.42 the CI run of commit 57754d6 still took 252
+CPU-minutes. The linearity deck then took 35 us windows (x steps from 181.5 us, end at 391.5 us in
+place of 606 us). Fitted to the same slow_cold run of the long deck, such windows moved the levels
+by at most 0.017 % FS and the nonlinearity from 0.088 to 0.081 % FS, a little further below the
+7 tau figure of the long-window record (doc/records.rst, section 4). The ripple deck ends 30 us
+after its x = 1 step, which only sets the full scale. The integrator block run of the model bench
+steps at 40 us and ends at 82 us in place of 70 us and 150 us. At slow_cold it gave a gain of
+1.2592 against 1.2590, Rint Cint 19.38 against 19.36 us and the same code and model
+nonlinearity, in 48 s in place of 93 s. The front-end block run kept its 2 ns ceiling, because
+5 ns moved the model's operating offset from -2.01 to +0.93 fF and its code from 33 to 32 at
+slow_cold.
+
 2 Residual offset after calibration
 ===================================
 

@@ -220,10 +220,10 @@ every offset, and inside the +-0.2 % FS stretch limit except at slow_cold, where
 =======================================================
 
 The channel deck of commit 1bfe197 held x = 0 until 216.5 us and x = 1 until 281.5 us. The deck of
-commit c46611f steps x at 191.5 us and ends at 221.5 us (design notes, section 1.41). Each was run
+commit c46611f steps x at 191.5 us and ends at 221.5 us (design notes, section 1.42). Each was run
 once with `signoff sim signoff/samsync.toml channel --corner CORNER --samples 0` on nominal devices,
 with sam_ca from its extracted layout. The short deck was also run with reltol = 2e-3 (design
-notes, section 1.42). CPU-s is user time read with GNU time, and points are the data rows of the
+notes, section 1.43). CPU-s is user time read with GNU time, and points are the data rows of the
 transient. The table gives the figures.
 
 .. list-table::
@@ -313,3 +313,37 @@ transient. The table gives the figures.
 The short deck keeps the code at every corner, the offset within 0.005 % FS and the full scale within
 0.013 %, and saves 60 us of the 281.5 us and 22 % of the time points (18 % of the CPU time at tt). The looser tolerance ends
 the search at code 15 at fast_hot and is not used.
+
+The same short deck with a 50 ns step ceiling in place of 10 ns (commit CEILING_COMMIT) gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Offset (% FS)
+     - Full scale (mV)
+     - CPU-s
+     - Points
+   * - tt
+     - 32
+     - +0.11727
+     - 410.25
+     - 226
+     - 40,713
+   * - slow_cold
+     - 32
+     - -0.08054
+     - 329.29
+     - 238
+     - 42,142
+   * - fast_hot
+     - 30
+     - +0.02062
+     - 507.73
+     - 217
+     - 39,361
+
+Against the 10 ns ceiling the code is unchanged at every corner, the offset within 0.00002 % FS
+and the full scale unchanged, and a run takes 18 to 31 % less CPU time.

@@ -24,9 +24,9 @@ STATE_WINDOW_US = (5.0, 9.0)
 SENSOR_FS_FF = 4000.0
 
 # integrator step of model_integ.sp: rest, settling step, and its drive
-INTEG_REST_S = (8e-6, 70e-6)
-INTEG_STEP_S = (74e-6, 148e-6)
-INTEG_DRIVE_S = (120e-6, 148e-6)
+INTEG_REST_S = (8e-6, 40e-6)
+INTEG_STEP_S = (44e-6, 80e-6)
+INTEG_DRIVE_S = (62e-6, 80e-6)
 
 # sensor steps of model_channel.sp
 CHANNEL_STEPS_US = [(181.5, 0.5), (211.5, 1.0)]

@@ -173,18 +173,18 @@ def test_model_run_with_garbled_schedule_fails(tmp_path):
 # ------------------------------------------------------------------
 
 def integrator_record(path, gain, offset, tau=16e-6, amplitude=0.2, swap=False):
-    """model_integ.dat: ca_out steps from vcm to a square of +-amplitude at 70 us, positive
+    """model_integ.dat: ca_out steps from vcm to a square of +-amplitude at 40 us, positive
     while dm is high unless swapped, and OUT rises by gain * amplitude."""
-    time = np.arange(0, 150e-6, 1e-9)
+    time = np.arange(0, 82e-6, 1e-9)
     phase = (time % PERIOD) < PERIOD / 2
     dm = np.where(phase, VDD, 0.0)
     dmb = VDD - dm
     if swap:
         dm, dmb = dmb, dm
     vcm = np.full_like(time, 0.9)
-    on = time >= 70e-6
+    on = time >= 40e-6
     ca_out = vcm + np.where(on, np.where(phase, amplitude, -amplitude), 0.0)
-    out = vcm + offset + np.where(on, gain * amplitude * (1 - np.exp(-(time - 70e-6) / tau)), 0.0)
+    out = vcm + offset + np.where(on, gain * amplitude * (1 - np.exp(-(time - 40e-6) / tau)), 0.0)
     columns = [time, out, time, vcm, time, ca_out, time, dm, time, dmb]
     np.savetxt(path, np.column_stack(columns))
 
