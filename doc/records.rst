@@ -314,7 +314,7 @@ The short deck keeps the code at every corner, the offset within 0.005 % FS and 
 0.013 %, and saves 60 us of the 281.5 us and 22 % of the time points (18 % of the CPU time at tt). The looser tolerance ends
 the search at code 15 at fast_hot and is not used.
 
-The same short deck with a 50 ns step ceiling in place of 10 ns (commit CEILING_COMMIT) gave the
+The same short deck with a 50 ns step ceiling in place of 10 ns (commit f438d49) gave the
 figures below.
 
 .. list-table::
