@@ -16,7 +16,7 @@ NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code", "str
 TRIAL_LENGTH = 16e-6
 SETTLE_SKIP = 4e-6
 SHORTEST_STEP = 10e-6
-SHORT_WINDOW = 65e-6
+SHORT_WINDOW = 35e-6
 SETTLED_TAUS = 7
 RIPPLE_CYCLES = 5
 
