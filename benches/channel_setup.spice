@@ -4,8 +4,10 @@
 * Each channel deck adds its own supply, which ramps from 0 V in 20 us,
 * and its sensor steps. rst_n rises 1 us after VDD passes 1.62 V, the low
 * end of its range; the sensor steps are placed for the latest release,
-* at slow_cold. Each deck takes a 50 ns step ceiling, because the
-* excitation, clock and logic edges set the time steps.
+* at slow_cold. The decks take a 50 ns step ceiling, because the
+* excitation, clock and logic edges set the time steps. The ripple deck
+* keeps 10 ns, because its 1 ns ripple edges made its shift depend on
+* the ceiling.
 .include $ROOT/spice/samsync.spice
 .include $ROOT/benches/sensor.spice
 .model sam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sam_ctrl.vvp"]

@@ -27,7 +27,7 @@ xsensor exp exn sens c1 c2 c3 c4 sensor4
 set num_threads=1
 save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(gate1) v(gate2) i(bvdd)
 save v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.strobe)
-tran 50n 361.5u
+tran 10n 361.5u
 let diff = v(out) - v(vcm)
 let segments = (v(c1) + v(c2) + v(c3) + v(c4)) / vsupply
 let power = -v(vdd) * i(bvdd)

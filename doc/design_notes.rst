@@ -600,26 +600,46 @@ and from 289 to 236 CPU-s at slow_cold, with the code unchanged and the offset w
 At fast_hot it ended the search at code 15 in place of 30, with -3.0 % FS of offset, because the
 looser tolerance is taken by the comparator's decisions. It is not used.
 
-1.44 Step ceiling of the channel decks
---------------------------------------
+1.44 Step ceiling and the last cuts
+-----------------------------------
+With the model bench split and the shorter channel windows of section 1.42, the CI run of commit
+57754d6 still took 252 CPU-minutes, so four more cuts were made and measured.
+
 The channel decks ran with a 10 ns step ceiling. With 50 ns the short channel deck took 226, 238
 and 217 CPU-s at tt, slow_cold and fast_hot against 328, 289 and 279 CPU-s, and 40,713 in place of
 55,739 time points at tt. The code stayed at 32, 32 and 30, the offset moved by 0.00002 % FS at
 each corner and the full scale not at all (doc/records.rst, section 7). The edges of the excitation,
-the clock and the logic set the steps, and the ceiling only held the steps between them short. All
-channel decks (channel, transfer, linearity, ripple and the model bench's channel) now take 50 ns.
+the clock and the logic set the steps, and the ceiling only held the steps between them short. The
+channel, transfer, linearity and model-channel decks now take 50 ns. In the CI run of commit
+3b57186 the ripple deck took it as well, and its shift moved from -0.179 to -0.159 % FS at
+slow_cold and from -0.030 to -0.074 % FS at fast_hot against the run of commit 57754d6, far more
+than any other figure, because its 1 ns ripple edges 303 ns apart are resolved differently. The
+ripple deck keeps the 10 ns ceiling. In the same run the linearity deck read 0.0250, 0.0810 and
+0.0182 % FS at tt, slow_cold and fast_hot against 0.0250, 0.0814 and 0.0182 % FS with 10 ns and the
+same windows, the transfer deck 0.0301 against 0.0300 % FS, and the model bench's transistor levels
+at x = 0.5 moved by 0.001 mV or less.
 
-With the ceiling and the shorter windows of section 1.42 the CI run of commit 57754d6 still took 252
-CPU-minutes. The linearity deck then took 35 us windows (x steps from 181.5 us, end at 391.5 us in
-place of 606 us). Fitted to the same slow_cold run of the long deck, such windows moved the levels
-by at most 0.017 % FS and the nonlinearity from 0.088 to 0.081 % FS, a little further below the
-7 tau figure of the long-window record (doc/records.rst, section 4). The ripple deck ends 30 us
-after its x = 1 step, which only sets the full scale. The integrator block run of the model bench
+The linearity deck takes 35 us windows (x steps from 181.5 us, end at 391.5 us in place of
+606 us). Fitted to the same slow_cold run of the long deck, such windows moved the levels by at
+most 0.017 % FS and the nonlinearity from 0.088 to 0.081 % FS, a little further below the 7 tau
+figure of the long-window record (doc/records.rst, section 4). The ripple deck ends 30 us after
+its x = 1 step, which only sets the full scale. The integrator block run of the model benches
 steps at 40 us and ends at 82 us in place of 70 us and 150 us. At slow_cold it gave a gain of
 1.2592 against 1.2590, Rint Cint 19.38 against 19.36 us and the same code and model
 nonlinearity, in 48 s in place of 93 s. The front-end block run kept its 2 ns ceiling, because
 5 ns moved the model's operating offset from -2.01 to +0.93 fF and its code from 33 to 32 at
 slow_cold.
+
+1.45 Mismatch draws after the schematic redraw
+----------------------------------------------
+The redrawn op-amp schematic netlists the same devices in another order. In the CI run of commit
+57754d6 the residual offset of the 15 channel samples spans -0.124 to +0.189 % FS, where the same
+seeds gave -0.037 to +0.321 % FS in the run of commit 71ec5e8, while the nominal figures moved
+little (supply ripple shift at slow_cold -0.179 against -0.169 % FS). Mismatch is drawn device by
+device from the run's seed, so with the devices in another order each sample draws another set of
+offsets. That order is the only change to the cells between the two runs, and it is taken as the
+cause; no run with the old order and new seeds was made to separate it further. The 30-seed record
+of section 2 was made with the old order and has not been rerun.
 
 2 Residual offset after calibration
 ===================================
