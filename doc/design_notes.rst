@@ -614,7 +614,10 @@ channel, transfer, linearity and model-channel decks now take 50 ns. In the CI r
 3b57186 the ripple deck took it as well, and its shift moved from -0.179 to -0.159 % FS at
 slow_cold and from -0.030 to -0.074 % FS at fast_hot against the run of commit 57754d6, far more
 than any other figure, because its 1 ns ripple edges 303 ns apart are resolved differently. The
-ripple deck keeps the 10 ns ceiling. In the same run the linearity deck read 0.0250, 0.0810 and
+ripple deck keeps the 10 ns ceiling. A 20 ns ceiling, tried next on the ripple deck alone, gave
+-0.164 % FS at slow_cold, -0.067 against -0.039 % FS at tt and -0.029 against -0.030 % FS at
+fast_hot, so the shift has not converged with the ceiling, and a finer ceiling than 10 ns has not
+been run; the item stands in signoff/pending. In the same run the linearity deck read 0.0250, 0.0810 and
 0.0182 % FS at tt, slow_cold and fast_hot against 0.0250, 0.0814 and 0.0182 % FS with 10 ns and the
 same windows, the transfer deck 0.0301 against 0.0300 % FS, and the model bench's transistor levels
 at x = 0.5 moved by 0.001 mV or less.

@@ -36,7 +36,7 @@ def plot(run_dir, png, vdd=1.8):
     line = np.linspace(-1, 1, 3)
     top.plot(line, 1e3 * ideal_v(line, vdd), "--", color="grey", label="ideal, nominal chain")
     top.plot(line, 1e3 * (slope * line + offset), "-", color="tab:blue", lw=0.8, label="least-squares line")
-    top.plot(x, 1e3 * y, "o", color="tab:red", label=f"schematic, tt (code {record['code']})")
+    top.plot(x, 1e3 * y, "o", color="tab:red", label=f"extracted core, tt (code {record['code']})")
     top.set_ylabel("OUT - VCM (mV)")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)

@@ -32,22 +32,23 @@ The datasheet, doc/datasheet.rst, gives every row with its least, typical and gr
 the corners, the source of each figure, the main curves, the timing and the channel model's
 parameters. The table below is the summary.
 
-Every figure below is from the CI run of commit 71ec5e8 on a clean clone (section 5), that is one
-`signoff run` of each configuration; the commits after it changed documents and the scripts that
-draw them, not the circuits, benches or model. The charge amplifier sam_ca is simulated from its extracted
-layout (capacitance only), and every other cell from its schematic with estimated wire loads; the
-source column says which. The worst corner is given; corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C). Mismatch rows take five fixed seeds at each
-corner.
+Every figure below is from the CI run of commit 1655d17 on a clean clone (section 5), that is one
+`signoff run` of each configuration; the commits after it changed documents only. The charge
+amplifier sam_ca is simulated from its extracted layout (capacitance only), and every other cell
+from its schematic with estimated wire loads; the source column says which. The worst corner is
+given; corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
+125 C). Mismatch rows take five fixed seeds at each corner. Since the op-amp's schematic was
+redrawn, its devices are netlisted in another order, which changed every mismatch draw (design
+notes, section 1.45), so the residual offsets differ from those of the first release.
 
 | row | limit | figure, worst corner | bench | source | status |
 |---|---|---|---|---|---|
 | function_typical, five-point nonlinearity | ≤ 1.0 % FS | 0.030 % FS, tt | transfer | extracted sam_ca | met |
-| function, offset on nominal devices | ±0.4 % FS | 0.117 % FS, tt (−0.076 to 0.117) | channel | extracted sam_ca | met |
-| nonlinearity, seven points | ≤ 1.0 % FS | 0.088 % FS, slow_cold (0.018 to 0.088) | linearity | extracted sam_ca | met |
-| residual_offset, 5 seeds a corner | ±0.4 % FS | 0.321 % FS, slow_cold seed 3 (−0.037 to 0.321) | channel | extracted sam_ca | met |
-| offset before trim, measured (printed) | none | −1.55 to +0.44 % FS | channel | extracted sam_ca | stretch |
-| supply_ripple_shift | ±0.2 % FS | −0.169 % FS, slow_cold | ripple | extracted sam_ca | met |
+| function, offset on nominal devices | ±0.4 % FS | 0.117 % FS, tt (−0.081 to 0.117) | channel | extracted sam_ca | met |
+| nonlinearity, seven points | ≤ 1.0 % FS | 0.081 % FS, slow_cold (0.018 to 0.081) | linearity | extracted sam_ca | met |
+| residual_offset, 5 seeds a corner | ±0.4 % FS | 0.189 % FS, slow_cold sample 2 (−0.124 to 0.189) | channel | extracted sam_ca | met |
+| offset before trim, measured (printed) | none | −0.67 to +0.86 % FS | channel | extracted sam_ca | stretch |
+| supply_ripple_shift | ±0.2 % FS | −0.179 % FS, slow_cold | ripple | extracted sam_ca | met |
 | ca_psrr at 500 kHz, in the channel | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
 | ca_psrr at 500 kHz, sam_ca alone (samsync_ca) | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
 | ca_phase_margin | ≥ 55° | 65.1°, slow_cold | stability | extracted sam_ca | met |
@@ -56,10 +57,10 @@ corner.
 | supply_power | ≤ 1.0 mW | 0.799 mW, tt | channel | extracted sam_ca | met |
 | bias_startup | ≤ 16 µs | 0.32 µs, slow_cold | startup | extracted sam_ca | met |
 | resolution (estimate from .noise) | ≤ 10 fF rms | 0.18 fF rms, slow_cold | noise | extracted sam_ca | stretch, met |
-| residual_offset_stretch | ±0.2 % FS | 0.321 % FS, slow_cold seed 3 | channel | extracted sam_ca | stretch, missed |
+| residual_offset_stretch | ±0.2 % FS | 0.189 % FS, slow_cold sample 2 | channel | extracted sam_ca | stretch, met |
 | logic_reset | 0 outputs | 0 | logic (Icarus) | RTL | met |
-| model_agreement, model at x = 0.5 against transistors | ≤ 0.5 % FS | 0.388 % FS, slow_cold (0.080 to 0.388) | model | model and extracted sam_ca | met |
-| model_nonlinearity, 41 points on the model | ≤ 1.0 % FS | 0.105 % FS, slow_cold (0.044 to 0.105) | model | model | met |
+| model_agreement, model at x = 0.5 against transistors | ≤ 0.5 % FS | 0.395 % FS, slow_cold (0.071 to 0.395) | model | model and extracted sam_ca | met |
+| model_nonlinearity, 41 points on the model | ≤ 1.0 % FS | 0.105 % FS, slow_cold (0.043 to 0.105) | model_sweep | model | met |
 | logic_bench, Verilator around the model | 0 failures | 0 of 1794 checks | logic (Verilator) | RTL and model | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 45.56 ns (ss), 0.097 ns (ff) | flow | routed layout | met |
 | demod_ron (own row) | ≤ 2000 Ω | 1295 Ω, slow_cold | demod | schematic | met |
@@ -67,6 +68,7 @@ corner.
 | cal_pair_skew (own row) | ≤ 0.5 ns | 0.080 ns, fast_hot | exc | schematic | met |
 | comparator_trip (own row) | ±0.1 mV | 0.0065 mV, fast_hot | comparator | schematic | met |
 | integrator_null (own row, tt) | ±0.05 mV | −0.0026 mV, tt | integ_null | schematic | met |
+| opamp_ringing (own row), 5 seeds a corner | 0 states | 0 in all 15 samples | opamp_ringing | extracted sam_ca | met |
 
 The offset before trim is measured in each run from the residues of the first two trials,
 converted with the integrator's time constant and the full scale fitted in the same run.
@@ -77,7 +79,7 @@ least-squares line and the ideal line of the nominal chain.
 
 | x | −1 | −0.5 | 0 | 0.5 | 1 |
 |---|---|---|---|---|---|
-| OUT − VCM (mV) | −409.71 | −204.76 | 0.48 | 205.73 | 410.73 |
+| OUT − VCM (mV) | −409.71 | −204.77 | 0.48 | 205.73 | 410.73 |
 
 ![transfer at tt](doc/transfer.png)
 
@@ -111,8 +113,29 @@ row of the block benches holds. doc/records.rst gives the trim-step sweep, the c
 200 mismatch samples (sigma 0.163 mV), the long-window check of the fitted levels, the residual
 offset over 30 seeds at slow_cold, and the model's 41-point sweep and offset sweep at the three
 corners. The model runs these sweeps in every CI run, because the model takes milliseconds.
+It also gives the channel bench with long and short settling windows and with two step ceilings
+at the three corners, which the CI cost of section 5 rests on, and the search for an integrator
+oscillation with mismatch drawn in the comparator's neighbours (`make comparator-ringing`, 40
+samples at slow_cold, no oscillation).
 
-### 2.4 Calibration logic through the stock flow
+### 2.4 Op-amp
+
+Both op-amp instances are sam_opamp, a symmetrical OTA with a B = 2.7 mirror and a class-AB
+push-pull inverter second stage without the cascodes that the specification names. Three
+schematic attempts to add them failed the output-swing rule at the hot corners, because the
+quiescent current follows the constant-gm bias and two output devices in series cannot stay
+saturated at each instance's output extremes there (design notes, section 1.40). The cascoded
+stage stands in signoff/pending as an unbuilt part of the specification. The datasheet (section
+2.1) shows the op-amp's schematic, drawn in signal flow, and its section 5.2 gives each instance's
+current, gain over its output range, crossover, margin, slew rate and offset.
+
+The row opamp_ringing of the project's own kicks both op-amps, through their outputs and the
+supply, in every state that they run in, with five fixed-seed mismatch samples at every corner,
+and counts the states that have not decayed by 20 dB after 1 us. It reads 0 in every sample. An
+integrator oscillation near 31 MHz, once seen in mismatch draws of the comparator bench, was not
+reproduced by any search (design notes, section 1.39).
+
+### 2.5 Calibration logic through the stock flow
 
 sam_ctrl is synthesised, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow. The
 flow repairs timing against two libraries, ss at 1.60 V and −40 °C and ff at 1.95 V and −40 °C,
@@ -136,16 +159,19 @@ shortest register loops.
 ## 3 Tools
 
 The project needs ngspice 45 with its ivlng support (d_cosim), xschem, Magic, Netgen and KLayout,
-Icarus Verilog, Verilator 5 with --timing, GNU make and GNU time, Python 3 with numpy, scipy,
-matplotlib and pytest, OpenROAD and Yosys with the stock OpenROAD flow at `$FLOW_HOME`, and the
-sign-off command `signoff`. The SKY130 kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges
+Icarus Verilog, Verilator 5 with --timing, GNU make and GNU time, Python 3 with the packages of
+requirements.txt (numpy, scipy, matplotlib and pytest), OpenROAD and Yosys with the stock OpenROAD
+flow at `$FLOW_HOME`, and the sign-off command `signoff`. The schematic picture of the datasheet
+also needs rsvg-convert (Debian's librsvg2-bin). The SKY130 kit is read from `$PDK_ROOT/$PDK`. `signoff run` judges
 every figure against the specification; the last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items, signoff/pending.
 
 ## 4 Use
 
-On a fresh machine two commands do all the set-up.
+On a fresh machine two commands do all the set-up. Every target that runs a Python script first
+installs the packages of requirements.txt with the Python on the PATH, so both commands work in a
+new virtual environment.
 
 | command | what it does |
 |---|---|
@@ -158,7 +184,9 @@ into build/layout/. The channel top is hand-written SPICE (spice/samsync.spice),
 rtl/sam_ctrl.sv, and the benches are plain ngspice decks in benches/. While designing, `signoff sim
 signoff/samsync.toml BENCH --corner tt` runs one bench at one corner. The benches cosim and
 opamp_offset hold no row of the specification, so `signoff run` does not run them; they are design
-aids for `signoff sim` (opamp_offset with `--samples 300`).
+aids for `signoff sim` (opamp_offset with `--samples 300`), and so is opamp, which prints each
+op-amp cell's supply current, its least open-loop gain over its output range and the integrator's
+slew rate. `make doc/sam_opamp_schematic.png` draws the op-amp's schematic for the datasheet.
 
 The logic is tested alone in Icarus (rtl/tb_sam_ctrl.sv) and around the real-number model of the
 channel, rtl/sam_channel.sv, in Verilator (rtl/tb_logic.sv). `make logic` runs both and prints
@@ -176,9 +204,10 @@ and the fast library in turn, and its last three lines are the route violations 
 setup and hold slack, which the bench flow of signoff/samsync.toml judges. A run takes about
 1.5 minutes. `make doc/sam_ctrl_layout.png` draws the routed block.
 
-The channel model is rtl/sam_channel.sv, and the bench model (scripts/model_bench.py) runs its
-block runs, one calibrated transistor run and the model under Verilator at each corner (datasheet,
-section 9). `make plots` makes the datasheet's curves from runs at tt (about 20 CPU-minutes), and
+The channel model is rtl/sam_channel.sv. scripts/model_bench.py serves two benches at each
+corner: model runs the block runs, one calibrated transistor run and the model under Verilator in
+the same timeline, and model_sweep runs the block runs and the model's own sweeps with no
+transistor channel (datasheet, section 9). `make plots` makes the datasheet's curves from runs at tt (about 20 CPU-minutes), and
 `make datasheet-tables RUN="..."` writes the datasheet's characteristics and model tables from the
 values of a whole `signoff run` in build/signoff.
 
@@ -191,20 +220,47 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 | `make trim-step` | a bench capacitor stepped by 0.1 LSB across the MSB and bit-4 thresholds | doc/records.rst |
 | `make residual-seeds` | the channel bench at slow_cold with 30 fixed-seed mismatch samples | doc/records.rst |
 | `make comparator-mismatch` | the comparator with its real neighbours, 200 fixed-seed samples | doc/records.rst |
+| `make comparator-ringing` | the comparator bench with mismatch in its neighbours too, 40 samples at slow_cold | doc/records.rst |
 
 ## 5 Simulation cost
 
-`.ci/run` on a clean clone of commit 71ec5e8 with an empty HOME passed (samsync PASS,
-samsync_ca PASS) in 39.1 minutes on 8 cores and 228 CPU-minutes (user and system time of all its
-processes, read with GNU time). The main phase of samsync took 26 minutes and its three faults
-12 minutes. A second run, on a clean clone of commit 440cb88 (documents and drawing scripts
-changed only), passed the same way in 48.4 minutes and 268 CPU-minutes, with 31 minutes for the
-main phase and 16 for the faults, so the cost varies by about a sixth between runs. This is over the plan's 120 CPU-minutes and stands in signoff/pending. The channel
-bench simulates 281.5 us in 330 to 420 CPU-seconds at slow_cold, 1.1 to 1.5 CPU-s per simulated
-us, and the locked sample counts ask for 18 channel runs. The model bench adds one 311.5 us
-channel run and three block runs at each corner, and its fault reruns it at the three corners.
-Against the schematic core, the extracted sam_ca adds 27 % to a channel run and the comparator's
-hold logic 12 % (design notes, section 1.32).
+`.ci/run` on a clean clone of commit 1655d17 with an empty HOME passed (samsync PASS, samsync_ca
+PASS) in 31.5 minutes on 8 cores and 204 CPU-minutes (12,216 s of user and system time of all its
+processes, read with GNU time). That is 4 CPU-minutes over the plan's 200 and over its goal of 150,
+so ci_cpu_budget stays in signoff/pending. The first release took 228 to 274 CPU-minutes. The cuts
+since, each measured (design notes, sections 1.41 to 1.44, and doc/records.rst, section 7), are the
+model bench split into model and model_sweep, so that the model fault reruns no transistor channel;
+settling windows of 30 to 35 us after calibration in the channel, transfer, linearity and
+model-channel decks; a 50 ns step ceiling in those decks; and a shorter integrator block run in the
+model benches. The run of commit 3b57186, with the ripple deck at the 50 ns ceiling as well, took
+188 CPU-minutes, but the ripple shift depends on the ceiling (-0.179, -0.164 and -0.159 % FS at
+slow_cold with 10, 20 and 50 ns), so the ripple deck keeps 10 ns and its 60 us windows.
+
+The table gives each bench's runs in the run of commit 1655d17, with the time from each run's deck
+to its last output. Each simulation is one thread, but the model bench runs two at once and up to
+eight benches ran together on the 8 cores, so these times are upper bounds on each run's CPU time
+and add up to more than the whole run's CPU time. The fault phase took a further 320 s of wall time
+and samsync_ca under a minute.
+
+| bench | runs | time, s | time a run, s |
+|---|---|---|---|
+| channel | 18 | 5154 | 286 |
+| ripple | 3 | 1964 | 655 |
+| linearity | 3 | 1545 | 515 |
+| model | 3 | 1098 | 366 |
+| model_sweep | 3 | 630 | 210 |
+| transfer | 1 | 409 | 409 |
+| opamp_ringing | 15 | 284 | 19 |
+| startup | 3 | 162 | 54 |
+| exc | 3 | 100 | 33 |
+| flow | 1 | 86 | 86 |
+| comparator | 3 | 67 | 22 |
+| integ_null | 1 | 58 | 58 |
+| stability | 3 | 33 | 11 |
+| psrr | 3 | 13 | 4 |
+| noise | 3 | 11 | 4 |
+| demod | 3 | 1 | 0 |
+| logic | 1 | 0 | 0 |
 
 The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
 through reset and for the 20 µs wait after release (signal settle), and the startup bench shows
