@@ -33,7 +33,7 @@ the corners, the source of each figure, the main curves, the timing and the chan
 parameters. The table below is the summary.
 
 Every figure below is from the CI run of commit 1655d17 on a clean clone (section 5), that is one
-`signoff run` of each configuration; the commits after it changed documents only. The charge
+`signoff run` of each configuration; the commits after it changed documents and a plot label only. The charge
 amplifier sam_ca is simulated from its extracted layout (capacitance only), and every other cell
 from its schematic with estimated wire loads; the source column says which. The worst corner is
 given; corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
