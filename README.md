@@ -226,8 +226,11 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 
 `.ci/run` on a clean clone of commit 1655d17 with an empty HOME passed (samsync PASS, samsync_ca
 PASS) in 31.5 minutes on 8 cores and 204 CPU-minutes (12,216 s of user and system time of all its
-processes, read with GNU time). That is 4 CPU-minutes over the plan's 200 and over its goal of 150,
-so ci_cpu_budget stays in signoff/pending. The first release took 228 to 274 CPU-minutes. The cuts
+processes, read with GNU time), with three other simulations sharing the machine for its first ten
+minutes. The same run on a clean clone of commit 73966da, which changed documents and a plot label
+only, with the machine otherwise idle, passed the same way in 28.7 minutes and 180 CPU-minutes
+(10,829 s). The cost varies by about a tenth between runs, so it is within the plan's 200
+CPU-minutes but over its goal of 150, and ci_cpu_budget stays in signoff/pending. The first release took 228 to 274 CPU-minutes. The cuts
 since, each measured (design notes, sections 1.41 to 1.44, and doc/records.rst, section 7), are the
 model bench split into model and model_sweep, so that the model fault reruns no transistor channel;
 settling windows of 30 to 35 us after calibration in the channel, transfer, linearity and
