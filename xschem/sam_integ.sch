@@ -60,11 +60,11 @@ C {lab_pin.sym} 760 -460 0 1 {name=l30 lab=rst_b}
 C {lab_pin.sym} 800 -430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 800 -460 0 1 {name=l32 lab=vss}
 T {op-amp, integrator compensation} 1100 -640 0 0 0.2 0.2 {}
-C {sam_opamp.sym} 1200 -520 0 0 {name=x1 cc=15p rc=2k
-pair_w=64 pair_l=7.5 pair_nf=8
-load_w=48 load_l=3.5 load_nf=6
-mirror_w=78 mirror_l=2.1 mirror_nf=12
-sink_w=16 sink_l=6 sink_nf=2}
+C {sam_opamp.sym} 1200 -520 0 0 {name=x1 cc=45p rc=7k
+pair_w=90 pair_l=10.5 pair_nf=10
+load_w=120 load_l=8.75 load_nf=15
+mirror_w=195 mirror_l=5.25 mirror_nf=30
+sink_w=24 sink_l=9 sink_nf=3}
 C {lab_pin.sym} 1280 -550 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1280 -530 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1120 -550 0 1 {name=l35 lab=nb}
@@ -72,11 +72,11 @@ C {lab_pin.sym} 1120 -530 0 1 {name=l36 lab=na}
 C {lab_pin.sym} 1280 -510 0 1 {name=l37 lab=amp_out}
 C {lab_pin.sym} 1120 -510 0 1 {name=l38 lab=ib}
 C {lab_pin.sym} 1120 -490 0 1 {name=l39 lab=en}
-T {cc 15p and rc 2k for unity feedback into 10 pF plus comparator, zero above crossover} 1100 -420 0 0 0.15 0.15 {}
-T {Calibration leaves about a fifth of this offset, so the pair is four times the default area} 1100 -400 0 0 0.15 0.15 {}
-T {and the loads and mirrors run at lower W/L and longer L, which lowers their gm against the pair's} 1100 -385 0 0 0.15 0.15 {}
-T {Pair W/L stays below 10 so M1 keeps 90 mV at 0.89 V input common mode and slow_cold} 1100 -355 0 0 0.15 0.15 {}
-T {The larger mirror capacitance costs phase margin at fast_hot, hence the 15 pF Cc} 1100 -370 0 0 0.15 0.15 {}
+T {cc 45p and rc 7k put the zero below crossover, where it returns the phase of the slower mirror pole} 1100 -420 0 0 0.15 0.15 {}
+T {Calibration leaves about a fifth of this offset, so the instance is sized for 0.45 mV sigma at slow_cold} 1100 -400 0 0 0.15 0.15 {}
+T {Loads and mirrors keep W/L 13.7 and 37.1 at long L, so their shares fall as 1/L and n1 keeps its level} 1100 -385 0 0 0.15 0.15 {}
+T {Sinks keep W/L 8/3 so M8 stays saturated at fast_hot} 1100 -370 0 0 0.15 0.15 {}
+T {Pair W/L stays below 10 so the tail keeps 60 mV at 0.69 V input common mode and slow_cold} 1100 -355 0 0 0.15 0.15 {}
 T {feedback side, na to out} 300 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -240 0 0 {name=RINA W=0.35 L=1275 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -270 0 1 {name=l40 lab=ina}
