@@ -6,9 +6,9 @@ S {}
 E {}
 T {sam_comp.sch   StrongARM comparator with self-timed release} 20 -940 0 0 0.4 0.4 {}
 T {strobe high evaluates, strobe low precharges, cmp is high when inp is above inn} 20 -900 0 0 0.25 0.25 {}
-T {Equal 40 kOhm and 10 pF on both inputs make the gate kickback a common-mode dip.} 20 -875 0 0 0.25 0.25 {}
+T {Equal 40 kOhm and 40 pF on both inputs make the gate kickback a common-mode dip.} 20 -875 0 0 0.25 0.25 {}
 T {Once the output latch holds the decision, hold precharges the pair for the rest of the strobe.} 20 -850 0 0 0.25 0.25 {}
-T {The gate charge drawn at turn-on then returns within about 100 ns, and vcm settles long before the integrator leaves reset.} 20 -825 0 0 0.25 0.25 {}
+T {The gate charge drawn at turn-on then returns within about 100 ns, mostly to C1 and C2, so little of it passes R1 and R2.} 20 -825 0 0 0.25 0.25 {}
 T {hold also forces set and reset low, which keeps the precharge away from the output latch.} 20 -800 0 0 0.25 0.25 {}
 T {The tail is precharged to vdd, so no slow drift of the pair charge carries over to the next decision.} 20 -775 0 0 0.25 0.25 {}
 T {At turn-on the channel charge of the pair lifts both drains above vdd, where M16 and M17 clamp them.} 20 -750 0 0 0.25 0.25 {}
@@ -29,14 +29,14 @@ C {lab_pin.sym} 620 -630 0 0 {name=l4 lab=inn}
 C {lab_pin.sym} 620 -570 0 0 {name=l5 lab=gaten}
 C {lab_pin.sym} 600 -600 0 0 {name=l6 lab=vss}
 T {40 kOhm, equal to R1} 560 -550 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -600 0 0 {name=C1 model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -600 0 0 {name=C1 model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 -630 0 0 {name=l7 lab=gatep}
 C {lab_pin.sym} 880 -570 0 0 {name=l8 lab=vss}
-T {10 pF holds the gate through the kick} 820 -550 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -600 0 0 {name=C2 model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
+T {40 pF, about the gate's own capacitance, holds the gate through the kick} 820 -550 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -600 0 0 {name=C2 model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -630 0 0 {name=l9 lab=gaten}
 C {lab_pin.sym} 1140 -570 0 0 {name=l10 lab=vss}
-T {10 pF, equal to C1} 1080 -550 0 0 0.18 0.18 {}
+T {40 pF, equal to C1} 1080 -550 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -360 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -390 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 380 -330 0 1 {name=l12 lab=clock_b}
@@ -79,18 +79,18 @@ C {lab_pin.sym} 380 -90 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 340 -120 0 0 {name=l37 lab=clock}
 C {lab_pin.sym} 380 -120 0 1 {name=l38 lab=vss}
 T {weak tail keeps the pair near weak inversion for gain} 300 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -120 0 0 {name=M8 L=4 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -120 0 0 {name=M8 L=8 W=480 nf=48 mult=1 ad=69.6 as=72.5 pd=493.92 ps=514.5 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -150 0 1 {name=l39 lab=dranp}
 C {lab_pin.sym} 640 -90 0 1 {name=l40 lab=tail}
 C {lab_pin.sym} 600 -120 0 0 {name=l41 lab=gatep}
 C {lab_pin.sym} 640 -120 0 1 {name=l42 lab=vss}
-T {W/L 240/4: 960 um2, 0.15 mV sigma} 560 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=M9 L=4 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 480/8: 3840 um2, 0.077 mV sigma, same W/L as before} 560 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=M9 L=8 W=480 nf=48 mult=1 ad=69.6 as=72.5 pd=493.92 ps=514.5 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -150 0 1 {name=l43 lab=dranm}
 C {lab_pin.sym} 900 -90 0 1 {name=l44 lab=tail}
 C {lab_pin.sym} 860 -120 0 0 {name=l45 lab=gaten}
 C {lab_pin.sym} 900 -120 0 1 {name=l46 lab=vss}
-T {W/L 240/4: 960 um2, 0.15 mV sigma} 820 -70 0 0 0.18 0.18 {}
+T {W/L 480/8: 3840 um2, 0.077 mV sigma, same W/L as before} 820 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -120 0 0 {name=M10 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -150 0 1 {name=l47 lab=latm}
 C {lab_pin.sym} 1160 -90 0 1 {name=l48 lab=dranp}
