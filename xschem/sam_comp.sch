@@ -32,7 +32,7 @@ T {40 kOhm, equal to R1} 560 -550 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -600 0 0 {name=C1 model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 -630 0 0 {name=l7 lab=gatep}
 C {lab_pin.sym} 880 -570 0 0 {name=l8 lab=vss}
-T {40 pF, about the gate's own capacitance, holds the gate through the kick} 820 -550 0 0 0.18 0.18 {}
+T {40 pF keeps the gate dip as at 240/4} 820 -550 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -600 0 0 {name=C2 model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -630 0 0 {name=l9 lab=gaten}
 C {lab_pin.sym} 1140 -570 0 0 {name=l10 lab=vss}
@@ -84,13 +84,13 @@ C {lab_pin.sym} 640 -150 0 1 {name=l39 lab=dranp}
 C {lab_pin.sym} 640 -90 0 1 {name=l40 lab=tail}
 C {lab_pin.sym} 600 -120 0 0 {name=l41 lab=gatep}
 C {lab_pin.sym} 640 -120 0 1 {name=l42 lab=vss}
-T {W/L 480/8: 3840 um2, 0.077 mV sigma, same W/L as before} 560 -70 0 0 0.18 0.18 {}
+T {W/L 480/8: 3840 um2, 0.077 mV sigma} 560 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=M9 L=8 W=480 nf=48 mult=1 ad=69.6 as=72.5 pd=493.92 ps=514.5 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -150 0 1 {name=l43 lab=dranm}
 C {lab_pin.sym} 900 -90 0 1 {name=l44 lab=tail}
 C {lab_pin.sym} 860 -120 0 0 {name=l45 lab=gaten}
 C {lab_pin.sym} 900 -120 0 1 {name=l46 lab=vss}
-T {W/L 480/8: 3840 um2, 0.077 mV sigma, same W/L as before} 820 -70 0 0 0.18 0.18 {}
+T {W/L 480/8: 3840 um2, 0.077 mV sigma} 820 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -120 0 0 {name=M10 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -150 0 1 {name=l47 lab=latm}
 C {lab_pin.sym} 1160 -90 0 1 {name=l48 lab=dranp}
