@@ -546,9 +546,13 @@ margin. The model's vdsat approaches 2 kT/q (0.069 V) only in deep weak inversio
 per square, which is a W/L of about 1000 for each device at 100 uA and puts several picofarads on y
 and x against a Cc of 1.2 pF (an estimate from M12 in the third attempt, whose vdsat was 0.108 V at
 0.3 uA per square). At fast_hot (1.98 V) the high end of 1.604 V leaves 0.376 V against the first
-release's pull-up at 0.406 V. Reducing the integrator's swing would not help, because the charge
-amplifier, whose swing is set by the signal, fails at the same corners. That reduction was not run,
-and the residual budget of the samsync architecture, section 4, is unchanged.
+release's pull-up at 0.406 V. This record first said that reducing the integrator's swing would
+not help, because the charge amplifier's swing is set by the signal and it fails at the same
+corners. That reasoning is wrong. The signal sets the charge, and Cf sets the charge amplifier's
+swing (A = VDD dC / (2 Cf)), so a larger Cf halves it, while Rin sets OUT's. Neither reduction was
+run in the trial. The samsync architecture, section 7.6, now takes Cf to 20 pF and the full scale
+to at most 0.78 of today's, after the residual offset has gained the margin that the lower full
+scale spends (section 2).
 
 The first release's stage stays, and the cascoded second stage stands in signoff/pending as an
 unbuilt part of the specification. Two findings of the static bench concern the first release

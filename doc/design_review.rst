@@ -354,9 +354,10 @@ with its fix and the test or run that covers it, or the later work that will car
      - high
      - Saturation rule applied per instance at every corner and crossing; the integrator's swing
        may be reduced with the residual budget redone openly.
-     - The charge amplifier fails the rule at fast_hot and ss_rc_low_hot as well, where its swing
-       cannot be reduced, so the integrator's swing was left as it is and the residual budget is
-       unchanged (see R11).
+     - The charge amplifier fails the rule at fast_hot and ss_rc_low_hot as well. The trial's
+       record took its swing as fixed by the signal, which is wrong: the signal sets the charge
+       and Cf sets the swing (see R18). Neither swing was reduced in the trial, and the residual
+       budget was left as it was (see R11, R19 and Q1).
    * - P4
      - In chop mode the residue of clock-locked ripple leaves a triangle of +-0.47 % FS at tt on
        OUT, and about 0.7 % FS of the plain mode's shift comes from a second path.
