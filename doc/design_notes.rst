@@ -648,6 +648,79 @@ offsets. That order is the only change to the cells between the two runs, and it
 cause; no run with the old order and new seeds was made to separate it further. The 30-seed record
 of section 2 was made with the old order and has not been rerun.
 
+1.46 Integrator offset from the length of the loads and mirrors
+----------------------------------------------------------------
+The integrator op-amp's offset sigma was 0.83 mV at slow_cold (opamp_offset bench, 300 samples,
+commit 5f1036e), against the 0.45 mV that the residual budget of section 2 now allows. From the
+kit's threshold mismatch and the gm ratios at the operating point, the loads carried 0.48 mV of
+it, the B mirrors 0.47 mV, the pair 0.35 mV and the sinks 0.22 mV. At a fixed W/L the share of a
+load or a mirror falls as 1/L while its gate capacitance grows as L squared, and the replica
+copies M16 and M17 repeat two thirds of the mirror's gate area on each first-stage node. Four
+times the area at the same W/L left 25 degrees at fast_hot with Cc = 15 pF and Rc = 2 kohm. The
+old widths at twice the length cut the capacitance, but n1 fell and M1 dropped 53 mV below
+saturation at 0.93 V input common mode at slow_cold. A doubled pair alone cost 11 degrees through
+its gate capacitance.
+
+The loads are now 120/8.75 and the mirrors 195/5.25, both at their previous W/L, with a 90/10.5
+pair and 24/9 sinks. Once the Rc zero lies below the crossover, Rc rather than Cc sets the
+crossover, so Cc = 45 pF and Rc = 7 kohm buy back the phase of the slower mirror pole. 40 pF with
+5.5 kohm gave 65.2 degrees at fast_hot, and 45 pF with 7 kohm was kept for its 2 dB more loop
+gain at 3.3 MHz, where the supply ripple enters. The offset sigma is 0.416 mV (300 samples at
+slow_cold, commit c58a9c4), of which the pair, loads, mirrors and sinks give an estimated 0.25,
+0.19, 0.19 and 0.16 mV. The stability bench gives 67.6, 81.1 and 61.3 degrees at tt, slow_cold
+and fast_hot, and 78.1 and 69.5 degrees at ss_rc_low_cold and ss_rc_low_hot. The crossover in
+operation falls from 2.6 to 3.8 MHz to 1.5 to 2.2 MHz, and the loop gain at 3.3 MHz by 3 to 4 dB.
+The op-amp bench gives at least 74.2 dB over the output range (fast_hot) and a follower slew rate
+of 0.61 V/us at slow_cold. The tail keeps 61 mV at 0.69 V input common mode, the output stage's
+quiescent current stays at 35 uA, and the calibrated channel keeps code 32 at slow_cold.
+
+1.47 Comparator offset halved by pair area
+------------------------------------------
+The comparator's trip point had a sigma of 0.141 mV at slow_cold with seeds 1 to 200 on commit
+5f1036e, where the record of doc/records.rst, section 3, made on older mismatch draws, gave
+0.163 mV. The kit draws threshold mismatch alone (3.356 mV um for the NMOS), which puts 0.153 mV
+on the 240/4 pair. Splitting each sample's trip point between two pair sizes on the same seeds
+gave 0.143 mV for the pair and 0.028 mV for the latch and the rest. The pair is now 480/8, four
+times the area at the same W/L, so its inversion level is unchanged. C1 and C2 grew from 10 to
+40 pF, because the channel charge drawn at the strobe divides the gate swing between them and the
+gate capacitance.
+
+R1 and R2 stay at 40 kohm. At 10 and 20 kohm the kick on VCM rose to 10.1 and 5.8 mV at
+slow_cold, and the nominal trip point to 0.027 and 0.008 mV. The input time constant is now
+2.1 us against 0.53 us, so the gates trail the integrator's rising output during a trial, and
+the offset seen at OUT is estimated at 1.15 times the bench figure, against 1.03 before (a small
+AC deck at slow_cold, not a channel run). The table gives the comparator bench on nominal
+devices and under mismatch, schematic, commit 14c0906 for the new cell and 5f1036e for the old.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, slow_cold unless named
+     - 240/4, 10 pF
+     - 480/8, 40 pF
+   * - trip point sigma, 200 samples
+     - 0.141 mV
+     - 0.073 mV (mean +0.005, -0.181 to +0.252 mV)
+   * - trip point, nominal, tt, slow_cold, fast_hot
+     - 0.0055, 0.0049, 0.0065 mV
+     - 0.0022, 0.0017, 0.0023 mV
+   * - decision time for 0.1 mV
+     - 46.6 ns
+     - 89.4 ns (128.9 ns at ss_rc_low_hot)
+   * - kick on VCM, left at the integrator's release
+     - 2.08 mV, 163 uV
+     - 3.17 mV, 251 uV
+   * - average supply current
+     - 0.19 uA
+     - 0.43 uA
+   * - channel on nominal devices: code, offset, calibration time
+     - 32, -0.081 % FS, 128 us
+     - 32, -0.080 % FS, 128 us
+
+The trip point on nominal devices is the same at 5 ns and 0.5 ns step ceilings within 0.000001 mV.
+The cell gains about 36,000 um2 of MIM and gate area, which an offset-cancelled preamplifier
+would save at the price of a control signal from the logic and matched switch injection.
+
 2 Residual offset after calibration
 ===================================
 
