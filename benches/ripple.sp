@@ -4,33 +4,74 @@
 .include $ROOT/benches/channel_setup.spice
 
 * ------------------------------------------------------------------
+* Run settings
+* ------------------------------------------------------------------
+* ceiling is the step ceiling, and reltol_run and trtol_run go to the
+* options of this deck only. dense = 1 adds breakpoints 1, 3, 7 and 15 ns
+* after every ripple edge, so the steps are short in the response that
+* follows each edge and long elsewhere. The convergence record sets
+* these with --at.
+.param ceiling    = 10n
+.param dense      = 0
+.param reltol_run = 1e-3
+.param trtol_run  = 1
+.csparam ceiling    = {ceiling}
+.csparam reltol_run = {reltol_run}
+.csparam trtol_run  = {trtol_run}
+
+* ------------------------------------------------------------------
 * Supply: ramp, then 50 mVpp square ripple at 3.3 MHz
 * ------------------------------------------------------------------
-* The ripple has about 1 ns edges and is gated on in two windows whose
-* phases against the clock differ by a quarter ripple period.
-vgate1  gate1 0 pwl(0 0 211u 0 211.01u 1 271u 1 271.01u 0)
-vgate2  gate2 0 pwl(0 0 271u 0 271.01u 1 331u 1 331.01u 0)
-bvdd    vdd 0 v = {vdd} * min(time / {ramp}, 1)
-+                 + 0.025 * (v(gate1) * tanh(sin(2 * pi * 3.3meg * time) / 0.0104)
-+                 + v(gate2) * tanh(sin(2 * pi * 3.3meg * (time - 75.76n)) / 0.0104))
+* 10 us holds exactly 33 ripple periods and 5 clock periods. The ripple
+* starts at 330 us, over 7 Rint Cint after the latest end of calibration
+* (slow_cold), so that the x = 0 reference before it has settled. Each
+* phase runs for 198 ripple periods (60 us) from a ripple edge; the
+* second is a quarter period (75.76 ns) later against the clock. The pulses run
+* from 0 to 50 mV and vcentre takes 25 mV off while they run, so VDD
+* steps to +25 mV at the first edge of phase 1 and back from -25 mV at
+* the end of phase 2.
+.param period   = {1 / 3.3meg}
+.param edge     = 1n
+.param start1   = {1089 * period}
+.param start2   = {1287 * period}
+.param stop2    = {1485 * period}
+.param delay2   = 75.76n
+.param high     = {period / 2 - edge}
+
+vramp   vdd_ramp 0 pwl(0 0 {ramp} {vdd})
+vrip1   vdd_r1 vdd_ramp pulse(0 50m {start1 - edge / 2} {edge} {edge} {high} {period} 198)
+vrip2   vdd_r2 vdd_r1   pulse(0 50m {start2 + delay2 - edge / 2} {edge} {edge} {high} {period} 198)
+vcentre vdd vdd_r2      pwl(0 0 {start1 - edge / 2} 0 {start1 + edge / 2} -25m
++                           {stop2 - edge / 2} -25m {stop2 + edge / 2} 0)
+
+* breakpoints after each edge, on a node of their own
+vdense1 dense1 0 pulse(0 1 {start1 + 1.5 * edge + (1 - dense)} 2n 4n 8n {period / 2} 396)
+vdense2 dense2 0 pulse(0 1 {start2 + delay2 + 1.5 * edge + (1 - dense)} 2n 4n 8n {period / 2} 396)
+rdense1 dense1 0 1k
+rdense2 dense2 0 1k
+
+* window bookkeeping for the post, not connected
+vgate1  gate1 0 pwl(0 0 {start1} 0 {start1 + 1n} 1 {start2} 1 {start2 + 1n} 0)
+vgate2  gate2 0 pwl(0 0 {start2} 0 {start2 + 1n} 1 {stop2} 1 {stop2 + 1n} 0)
 
 * ------------------------------------------------------------------
 * Sensor: x = 0 through both ripple windows, then x = 1 without ripple
 * ------------------------------------------------------------------
 vc1     c1 0 {vdd}
 vc2     c2 0 {vdd}
-vc3     c3 0 pwl(0 0 331.5u 0 331.51u {vdd})
-vc4     c4 0 pwl(0 0 331.5u 0 331.51u {vdd})
+vc3     c3 0 pwl(0 0 450.5u 0 450.51u {vdd})
+vc4     c4 0 pwl(0 0 450.5u 0 450.51u {vdd})
 xsensor exp exn sens c1 c2 c3 c4 sensor4
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(gate1) v(gate2) i(bvdd)
+option reltol=$&reltol_run trtol=$&trtol_run
+save v(vdd) v(out) v(vcm) v(cal_done) v(rst_n) v(c1) v(c2) v(c3) v(c4) v(gate1) v(gate2) i(vramp)
 save v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.strobe)
-tran 10n 361.5u
+tran $&ceiling 480.5u 0 $&ceiling
 let diff = v(out) - v(vcm)
 let segments = (v(c1) + v(c2) + v(c3) + v(c4)) / vsupply
-let power = -v(vdd) * i(bvdd)
+let power = -v(vdd) * i(vramp)
 let code = (32 * v(xdut.trim5) + 16 * v(xdut.trim4) + 8 * v(xdut.trim3) + 4 * v(xdut.trim2) + 2 * v(xdut.trim1) + v(xdut.trim0)) / vsupply
 let state = v(gate1) + 2 * v(gate2)
 let strobe = v(xdut.strobe)

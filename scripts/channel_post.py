@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, nonlinearity_pct,
-                     read_wrdata, settled_value, windows)
+from measure import (PERIOD, MeasureError, best_tau, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
+                     nonlinearity_pct, read_wrdata, relaxation_fit, settled_value, windows)
 
 NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code", "strobe"]
 TRIAL_LENGTH = 16e-6
@@ -19,6 +19,7 @@ SHORTEST_STEP = 10e-6
 SHORT_WINDOW = 35e-6
 SETTLED_TAUS = 7
 RIPPLE_CYCLES = 5
+COMMON_PERIOD = 10e-6
 
 
 def rising_edges(time, value, level):
@@ -137,17 +138,81 @@ def figures(mode, points, time, wave, level, release, done):
         result["power_mw"] = power_mw(time, wave, zero["start_us"], zero["stop_us"])
         end = zero["stop_us"] * 1e-6 - 0.1e-6
         result["out_ripple_mvpp"] = 1e3 * cycle_peak_to_peak(time, wave["diff"], end - RIPPLE_CYCLES * PERIOD, end)
-    elif mode == "ripple":
-        quiet_zero = only(points, 0.0)["out_v"]
-        shifts = [100.0 * (only(points, 0.0, state)["out_v"] - quiet_zero) / full_scale for state in (1, 2)]
-        result["shift_phase1_pct"], result["shift_phase2_pct"] = shifts
-        result["shift_pct"] = max(shifts, key=abs)
+    return result
+
+
+def ripple_spans(time, wave, segment_count, done):
+    """(x, ripple state, start, stop) of each interval, each ending where the next starts."""
+    key = wave["segments"] + (segment_count + 1) * np.rint(wave["state"])
+    found = windows(time, key, done)
+    spans = []
+    for number, (combined, start, stop) in enumerate(found):
+        if number + 1 < len(found):
+            stop = found[number + 1][1]
+        k, state = combined % (segment_count + 1), combined // (segment_count + 1)
+        spans.append((round(2.0 * k / segment_count - 1.0, 6), int(state), start, stop))
+    return spans
+
+
+def ripple_figures(mode, time, wave, segment_count, done):
+    """Shift of x = 0 under each ripple phase, in % FS.
+
+    The record must run: x = 0 quiet from calibration, x = 0 with each ripple phase, and
+    later x = 1 quiet. Levels are read over whole common periods of ripple and clock, and
+    the reference only over periods that start 7 tau or more after calibration. In mode
+    ripple the reference and both phases are one first-order fit, with Rint Cint from the
+    x = 1 step, so each phase's level is its asymptote; in mode ripple-settled each phase
+    is the plain mean of the periods that start 7 tau or more after its window opens.
+    """
+    spans = ripple_spans(time, wave, segment_count, done)
+    if len(spans) < 3 or [s[:2] for s in spans[:3]] not in ([(0.0, 0), (0.0, 1), (0.0, 2)],
+                                                             [(0.0, 0), (0.0, 2), (0.0, 1)]):
+        raise MeasureError("expected x = 0 quiet, then x = 0 under both ripple phases")
+    steps = [s for s in spans[3:] if s[:2] == (1.0, 0)]
+    if len(steps) != 1:
+        raise MeasureError(f"expected one quiet window at x = 1; found {len(steps)}")
+    _, _, start, stop = steps[0]
+    top, tau = settled_value(time, wave["diff"], start + SETTLE_SKIP, stop)
+    if not np.isfinite(tau):
+        raise MeasureError("the full-scale step shows no settling to take Rint Cint from")
+
+    reference, first, second = spans[:3]
+    late = SETTLED_TAUS * tau
+    if reference[3] - (done + late) < 3 * COMMON_PERIOD - 1e-9:
+        raise MeasureError("the ripple starts less than 7 tau and three periods after calibration")
+    result = {"rint_cint_us": tau * 1e6}
+    if mode == "ripple":
+        intervals = [("quiet", done + late, reference[3])]
+        intervals += [(f"phase{state}", begin, end) for _, state, begin, end in (first, second)]
+        levels, start_state, residual = relaxation_fit(time, wave["diff"], intervals, tau, COMMON_PERIOD)
+        quiet = levels["quiet"]
+        ripple = [levels["phase1"], levels["phase2"]]
+        result["fit_rms_uv"] = residual * 1e6
+        result["reference_tail_uv"] = (start_state - quiet) * 1e6
+        result["tau_record_us"] = best_tau(time, wave["diff"], intervals, COMMON_PERIOD) * 1e6
+    else:
+        quiet, spread = late_mean(time, wave["diff"], done + late, reference[3], COMMON_PERIOD)
+        spreads = {0: spread}
+        ripple = [None, None]
+        for _, state, begin, end in (first, second):
+            ripple[state - 1], spreads[state] = late_mean(time, wave["diff"], begin + late, end, COMMON_PERIOD)
+        result.update({f"spread_{name}_uv": spreads[state] * 1e6
+                       for state, name in ((0, "quiet"), (1, "phase1"), (2, "phase2"))})
+
+    full_scale = top - quiet
+    if not full_scale > 0:
+        raise MeasureError(f"full scale {full_scale:.4g} V is not positive")
+    shifts = [100.0 * (level - quiet) / full_scale for level in ripple]
+    result["full_scale_mv"] = 1e3 * full_scale
+    result["shift_phase1_pct"], result["shift_phase2_pct"] = shifts
+    result["shift_pct"] = max(shifts, key=abs)
+    result["time_points"] = len(time)
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["transfer", "linearity", "channel", "ripple", "windows"])
+    parser.add_argument("mode", choices=["transfer", "linearity", "channel", "ripple", "ripple-settled", "windows"])
     parser.add_argument("--segments", type=int, required=True)
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -165,6 +230,8 @@ def main(argv=None):
     result = {"cal_time_us": 1e6 * (done - release), "code": code}
     if args.mode == "windows":
         points, found = window_check(time, wave, args.segments, done)
+    elif args.mode.startswith("ripple"):
+        points, found = [], ripple_figures(args.mode, time, wave, args.segments, done)
     else:
         points = settled_points(time, wave, args.segments, done)
         found = figures(args.mode, points, time, wave, args.vdd / 2, release, done)

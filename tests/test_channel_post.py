@@ -88,15 +88,6 @@ def test_transfer_bow(tmp_path, capsys):
     assert [p["x"] for p in points["points"]] == [-1, -0.5, 0, 0.5, 1]
 
 
-@pytest.mark.parametrize("shifts", [(0.0002, -0.0006), (-0.0006, 0.0002)])
-def test_ripple_keeps_the_worse_phase_with_its_sign(tmp_path, capsys, shifts):
-    steps = [(0, 2, 0), (200e-6, 2, 1), (290e-6, 2, 2), (380e-6, 4, 0)]
-    record(tmp_path / "wave.dat", steps, ripple_shift=shifts)
-    got = run(tmp_path, "ripple", capsys)
-    assert got["shift_pct"] == pytest.approx(100 * -0.0006 / 0.45, abs=0.003)
-    assert got["shift_phase1_pct"] == pytest.approx(100 * shifts[0] / 0.45, abs=0.003)
-
-
 def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(MeasureError):
         channel_post.main(["channel", "--segments", "4", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"])
@@ -146,3 +137,95 @@ def test_windows_shorter_than_seven_tau_fail(tmp_path):
     time, wave = channel_post.read_wrdata(str(tmp_path / "wave.dat"), channel_post.NAMES)
     with pytest.raises(MeasureError):
         channel_post.window_check(time, wave, 4, 140e-6)
+
+
+# ------------------------------------------------------------------
+# Supply ripple
+# ------------------------------------------------------------------
+RIPPLE_TAU = 19.4e-6
+RIPPLE_FS = 0.33
+
+
+def ripple_record(path, shifts, spans, tail=-0.0005, done=152e-6, step=20e-9):
+    """Exact first-order response with Rint Cint RIPPLE_TAU from calibration on.
+
+    spans: (start, segments of 4, ripple state) with the last at x = 1. tail is the
+    output's distance from the quiet x = 0 level when calibration ends. A 500 kHz tone
+    rides on the output throughout, and under ripple a 100 kHz and a 3.3 MHz one, which
+    vanish over whole 10 us periods only.
+    """
+    end = spans[-1][0] + 60e-6
+    time = np.arange(0, end, step)
+    segments, state, target = (np.zeros_like(time) for _ in range(3))
+    for start, k, st in spans:
+        at = time >= start
+        segments[at] = k
+        state[at] = st
+        target[at] = RIPPLE_FS * (k / 2 - 1) + (shifts[st - 1] if st else 0.0)
+    diff = np.zeros_like(time)
+    decay = np.exp(-step / RIPPLE_TAU)
+    level = tail
+    for i, t in enumerate(time):
+        if t >= done:
+            level = target[i] + (level - target[i]) * decay
+        diff[i] = level
+    beat = 0.3e-3 * np.sin(2 * np.pi * 100e3 * time) + 20e-3 * np.sin(2 * np.pi * 3.3e6 * time)
+    diff += 20e-3 * np.sin(2 * np.pi * 500e3 * time) + np.where(state > 0, beat, 0.0)
+    zeros = np.zeros_like(time)
+    cal_done = np.where(time > done, VDD, 0.0)
+    rst_n = np.where(time > 20e-6, VDD, 0.0)
+    columns = []
+    for wave in (diff, cal_done, rst_n, segments, state, zeros, np.full_like(time, 40.0), zeros):
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+BENCH_SPANS = [(0, 2, 0), (330e-6, 2, 1), (390e-6, 2, 2), (450e-6, 2, 0), (450.5e-6, 4, 0)]
+EARLY_SPANS = [(0, 2, 0), (211.2e-6, 2, 1), (271.2e-6, 2, 2), (331.2e-6, 2, 0), (331.5e-6, 4, 0)]
+LONG_SPANS = [(0, 2, 0), (330e-6, 2, 1), (500e-6, 2, 2), (670e-6, 2, 0), (670.5e-6, 4, 0)]
+
+
+@pytest.mark.parametrize("mode, spans", [("ripple", BENCH_SPANS), ("ripple-settled", LONG_SPANS)])
+@pytest.mark.parametrize("shifts", [(-0.0002, 0.0001), (0.0001, -0.0002)])
+def test_ripple_shift_of_each_phase_and_the_worse(tmp_path, capsys, mode, spans, shifts):
+    ripple_record(tmp_path / "wave.dat", shifts, spans)
+    got = run(tmp_path, mode, capsys)
+    worse = min(shifts)
+    assert got["shift_phase1_pct"] == pytest.approx(100 * shifts[0] / RIPPLE_FS, abs=0.002)
+    assert got["shift_phase2_pct"] == pytest.approx(100 * shifts[1] / RIPPLE_FS, abs=0.002)
+    assert got["shift_pct"] == pytest.approx(100 * worse / RIPPLE_FS, abs=0.002)
+    assert got["full_scale_mv"] == pytest.approx(1e3 * RIPPLE_FS, rel=0.002)
+    assert got["rint_cint_us"] == pytest.approx(19.4, rel=0.01)
+
+
+def test_ripple_reference_waits_out_the_calibration_tail(tmp_path, capsys):
+    # 5 mV of tail at the end of calibration, 4.1 uV at 290 us where the reference's
+    # four whole periods start
+    ripple_record(tmp_path / "wave.dat", (0.0, 0.0), BENCH_SPANS, tail=-0.005)
+    got = run(tmp_path, "ripple", capsys)
+    assert got["shift_phase1_pct"] == pytest.approx(0.0, abs=0.001)
+    assert got["shift_phase2_pct"] == pytest.approx(0.0, abs=0.001)
+    assert got["reference_tail_uv"] == pytest.approx(-4.07, abs=0.3)
+    assert got["fit_rms_uv"] < 3.0
+
+
+@pytest.mark.parametrize("mode, spans", [("ripple", EARLY_SPANS), ("ripple-settled", BENCH_SPANS)])
+def test_ripple_levels_need_seven_tau(tmp_path, mode, spans):
+    ripple_record(tmp_path / "wave.dat", (0.0, 0.0), spans)
+    with pytest.raises(MeasureError):
+        channel_post.main([mode, "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", str(VDD)])
+
+
+@pytest.mark.parametrize("spans", [BENCH_SPANS[:2] + BENCH_SPANS[3:], BENCH_SPANS[:4]])
+def test_ripple_record_without_a_phase_or_the_full_scale_fails(tmp_path, spans):
+    ripple_record(tmp_path / "wave.dat", (0.0, 0.0), spans)
+    with pytest.raises(MeasureError):
+        channel_post.main(["ripple", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", str(VDD)])
+
+
+def test_missing_and_garbled_ripple_records_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        channel_post.main(["ripple", "--segments", "4", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"])
+    (tmp_path / "wave.dat").write_text("0 1 0 2 0 3\n0 1 0 2 nan 3\n")
+    with pytest.raises(MeasureError):
+        channel_post.main(["ripple", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", "1.8"])

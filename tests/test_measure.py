@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, nonlinearity_pct,
-                     read_wrdata, settled_value, windows)
+from measure import (PERIOD, MeasureError, best_tau, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
+                     nonlinearity_pct, read_wrdata, relaxation_fit, settled_value, windows)
 
 
 def square(time, mean, amplitude):
@@ -118,3 +118,54 @@ def test_read_wrdata_rejects_garbled_and_missing_files(tmp_path):
         read_wrdata(good, ["a", "b", "c"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "none.dat", ["a", "b"])
+
+
+# ------------------------------------------------------------------
+# Levels of a first-order record
+# ------------------------------------------------------------------
+def relaxing(levels, tau=19.4e-6, start=-0.4e-3, step=10e-9):
+    """(time, value) for levels: (level, duration) from the state 'start' at t = 0."""
+    pieces, state, origin = [], start, 0.0
+    for level, duration in levels:
+        t = np.arange(0, duration, step)
+        pieces.append((origin + t, level + (state - level) * np.exp(-t / tau)))
+        state = level + (state - level) * np.exp(-duration / tau)
+        origin += duration
+    return np.concatenate([p[0] for p in pieces]), np.concatenate([p[1] for p in pieces])
+
+
+def test_relaxation_fit_recovers_levels_behind_a_tail():
+    time, value = relaxing([(1e-3, 50e-6), (1.2e-3, 60e-6), (0.9e-3, 60e-6)])
+    intervals = [("quiet", 0, 50e-6), ("one", 50e-6, 110e-6), ("two", 110e-6, 170e-6 - 10e-9)]
+    levels, start, residual = relaxation_fit(time, value, intervals, 19.4e-6, 10e-6)
+    assert levels["quiet"] == pytest.approx(1e-3, abs=1e-7)
+    assert levels["one"] == pytest.approx(1.2e-3, abs=1e-7)
+    assert levels["two"] == pytest.approx(0.9e-3, abs=1e-7)
+    assert residual < 1e-8
+    assert best_tau(time, value, intervals, 10e-6) == pytest.approx(19.4e-6, rel=1e-3)
+
+
+def test_relaxation_fit_with_twice_the_tau_misreads_the_levels():
+    time, value = relaxing([(1e-3, 50e-6), (1.2e-3, 60e-6), (0.9e-3, 60e-6)])
+    intervals = [("quiet", 0, 50e-6), ("one", 50e-6, 110e-6), ("two", 110e-6, 170e-6 - 10e-9)]
+    levels, _, residual = relaxation_fit(time, value, intervals, 38.8e-6, 10e-6)
+    assert abs(levels["one"] - levels["quiet"] - 0.2e-3) > 2e-6
+    assert residual > 1e-7
+
+
+def test_relaxation_fit_needs_a_time_constant_and_enough_periods():
+    time, value = relaxing([(1e-3, 50e-6)])
+    with pytest.raises(MeasureError):
+        relaxation_fit(time, value, [("quiet", 0, 49e-6)], 0.0, 10e-6)
+    with pytest.raises(MeasureError):
+        relaxation_fit(time, value, [("quiet", 0, 29e-6)], 19.4e-6, 10e-6)
+
+
+def test_late_mean_counts_back_from_the_end_and_needs_three_periods():
+    time = np.arange(0, 100e-6, 10e-9)
+    value = np.where(time < 60e-6, 1.0, 2.0) + 0.1 * np.sin(2 * np.pi * 100e3 * time)
+    mean, spread = late_mean(time, value, 65e-6, 99.9e-6, 10e-6)
+    assert mean == pytest.approx(2.0, abs=1e-6)
+    assert spread < 1e-6
+    with pytest.raises(MeasureError):
+        late_mean(time, value, 75e-6, 99.9e-6, 10e-6)
