@@ -256,10 +256,10 @@ comparator-ringing: netlist $(PACKAGES)
 # Ripple bench: step settings, long windows and supply paths
 # ------------------------------------------------------------------
 # Each setting of RIPPLE_SETTINGS is one run of the ripple bench at
-# slow_cold (keys of --at, joined by commas). GNU time keeps each run's
+# slow_cold, one parameter of the deck set by --at. GNU time keeps each run's
 # CPU seconds beside its log.
-RIPPLE_SETTINGS := ceiling=10n ceiling=2n ceiling=1n ceiling=10n,dense=1 ceiling=10n,reltol_run=1e-4
-RIPPLE_AT       ?= ceiling=10n,dense=1
+RIPPLE_SETTINGS := ceiling=10n ceiling=2n ceiling=1n dense=1 reltol_run=1e-4
+RIPPLE_AT       ?= dense=1
 RIPPLE_PATHS    := exc vcm integ
 TIMED           := /usr/bin/time -f 'cpu_seconds = %U + %S, wall_seconds = %e'
 

@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (PERIOD, MeasureError, best_tau, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
-                     nonlinearity_pct, read_wrdata, relaxation_fit, settled_value, windows)
+from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
+                     level_behind_tail, nonlinearity_pct, read_wrdata, settled_value, windows)
 
 NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code", "strobe"]
 TRIAL_LENGTH = 16e-6
@@ -141,28 +141,48 @@ def figures(mode, points, time, wave, level, release, done):
     return result
 
 
-def ripple_spans(time, wave, segment_count, done):
-    """(x, ripple state, start, stop) of each interval, each ending where the next starts."""
+def crossing(time, value, level, low, high):
+    """First time in [low, high] at which value passes level, interpolated."""
+    keep = np.flatnonzero((time >= low) & (time <= high))
+    side = value[keep] > level
+    flips = np.flatnonzero(side[1:] != side[:-1])
+    if not len(flips):
+        raise MeasureError(f"no crossing of {level:g} between {low * 1e6:.3f} and {high * 1e6:.3f} us")
+    i = keep[flips[0]]
+    return float(np.interp(level, *((value[i:i + 2], time[i:i + 2]) if value[i + 1] > value[i]
+                                     else (value[i:i + 2][::-1], time[i:i + 2][::-1]))))
+
+
+def ripple_spans(time, wave, segment_count, done, shortest=1e-6):
+    """(x, ripple state, start, stop) of each interval, each ending where the next starts.
+
+    Intervals shorter than 'shortest' (a gate or sensor edge) join the one before, and a
+    change of ripple state is placed where the state passes the middle of its two values,
+    so both edges of a window fall at the same point of their gate ramps.
+    """
     key = wave["segments"] + (segment_count + 1) * np.rint(wave["state"])
-    found = windows(time, key, done)
+    found = [w for w in windows(time, key, done) if w[2] - w[1] >= shortest]
     spans = []
     for number, (combined, start, stop) in enumerate(found):
-        if number + 1 < len(found):
-            stop = found[number + 1][1]
         k, state = combined % (segment_count + 1), combined // (segment_count + 1)
-        spans.append((round(2.0 * k / segment_count - 1.0, 6), int(state), start, stop))
-    return spans
+        spans.append([round(2.0 * k / segment_count - 1.0, 6), int(state), start, stop])
+    for before, after in zip(spans[:-1], spans[1:]):
+        if before[1] != after[1]:
+            middle = 0.5 * (before[1] + after[1])
+            after[2] = crossing(time, wave["state"], middle, before[3] - shortest, after[2] + shortest)
+        before[3] = after[2]
+    return [tuple(span) for span in spans]
 
 
 def ripple_figures(mode, time, wave, segment_count, done):
     """Shift of x = 0 under each ripple phase, in % FS.
 
     The record must run: x = 0 quiet from calibration, x = 0 with each ripple phase, and
-    later x = 1 quiet. Levels are read over whole common periods of ripple and clock, and
-    the reference only over periods that start 7 tau or more after calibration. In mode
-    ripple the reference and both phases are one first-order fit, with Rint Cint from the
-    x = 1 step, so each phase's level is its asymptote; in mode ripple-settled each phase
-    is the plain mean of the periods that start 7 tau or more after its window opens.
+    later x = 1 quiet. Levels are read over whole common periods of ripple and clock. The
+    reference is the plain mean of the periods that start 7 tau or more after calibration.
+    In mode ripple each phase is the asymptote of a tail with Rint Cint from the x = 1
+    step, fitted from its second period on; in mode ripple-settled it is the plain mean of
+    the periods that start 7 tau or more after its window opens.
     """
     spans = ripple_spans(time, wave, segment_count, done)
     if len(spans) < 3 or [s[:2] for s in spans[:3]] not in ([(0.0, 0), (0.0, 1), (0.0, 2)],
@@ -176,28 +196,20 @@ def ripple_figures(mode, time, wave, segment_count, done):
     if not np.isfinite(tau):
         raise MeasureError("the full-scale step shows no settling to take Rint Cint from")
 
-    reference, first, second = spans[:3]
     late = SETTLED_TAUS * tau
-    if reference[3] - (done + late) < 3 * COMMON_PERIOD - 1e-9:
-        raise MeasureError("the ripple starts less than 7 tau and three periods after calibration")
-    result = {"rint_cint_us": tau * 1e6}
-    if mode == "ripple":
-        intervals = [("quiet", done + late, reference[3])]
-        intervals += [(f"phase{state}", begin, end) for _, state, begin, end in (first, second)]
-        levels, start_state, residual = relaxation_fit(time, wave["diff"], intervals, tau, COMMON_PERIOD)
-        quiet = levels["quiet"]
-        ripple = [levels["phase1"], levels["phase2"]]
-        result["fit_rms_uv"] = residual * 1e6
-        result["reference_tail_uv"] = (start_state - quiet) * 1e6
-        result["tau_record_us"] = best_tau(time, wave["diff"], intervals, COMMON_PERIOD) * 1e6
-    else:
-        quiet, spread = late_mean(time, wave["diff"], done + late, reference[3], COMMON_PERIOD)
-        spreads = {0: spread}
-        ripple = [None, None]
-        for _, state, begin, end in (first, second):
-            ripple[state - 1], spreads[state] = late_mean(time, wave["diff"], begin + late, end, COMMON_PERIOD)
-        result.update({f"spread_{name}_uv": spreads[state] * 1e6
-                       for state, name in ((0, "quiet"), (1, "phase1"), (2, "phase2"))})
+    quiet, spread = late_mean(time, wave["diff"], done + late, spans[0][3], COMMON_PERIOD)
+    result = {"rint_cint_us": tau * 1e6, "spread_quiet_uv": spread * 1e6}
+    ripple = [None, None]
+    for _, state, begin, end in spans[1:3]:
+        name = f"phase{state}"
+        if mode == "ripple":
+            ripple[state - 1], tail, residual = level_behind_tail(time, wave["diff"], begin, end, tau,
+                                                                  COMMON_PERIOD)
+            result[f"tail_{name}_uv"] = tail * 1e6
+            result[f"fit_rms_{name}_uv"] = residual * 1e6
+        else:
+            ripple[state - 1], spread = late_mean(time, wave["diff"], begin + late, end, COMMON_PERIOD)
+            result[f"spread_{name}_uv"] = spread * 1e6
 
     full_scale = top - quiet
     if not full_scale > 0:

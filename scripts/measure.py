@@ -97,51 +97,25 @@ def settled_value(time, value, start, stop, period=PERIOD, taus=None):
     return misfit(found.x)[1], float(np.exp(found.x))
 
 
-def relaxation_fit(time, value, intervals, tau, period):
-    """Levels of a first-order response to a piecewise-constant drive, in one fit.
+def level_behind_tail(time, value, start, stop, tau, period, skip=1):
+    """Asymptote of a first-order tail with a known tau, from whole-period means.
 
-    intervals is a list of (label, start, stop), each starting where the one before stops;
-    intervals with the same label share one level. The data are the means over whole
-    periods, counted back from the end of the first interval and on from the start of each
-    later one. The output relaxes towards each interval's level with the common tau, from
-    a free state at the first period, so a tail left from before the record is fitted and
-    not read as a level. Returns the levels by label, that state, and the rms residual.
+    The means are taken over the whole periods from start, and the first 'skip' of them
+    are left out, so that faster settling at the start of the window is not read as the
+    tail. a + b*exp(-t/tau) is fitted to the rest; returns a, the tail's mean over the
+    first period kept, and the rms residual.
     """
     if not tau > 0 or not np.isfinite(tau):
         raise MeasureError(f"no time constant to fit with (tau {tau:.3g} s)")
-    labels = list(dict.fromkeys(label for label, _, _ in intervals))
-    size = 1 + len(labels)
-    state = np.zeros(size)
-    state[0] = 1.0
-    rows, data = [], []
-    for number, (label, start, stop) in enumerate(intervals):
-        level = np.zeros(size)
-        level[1 + labels.index(label)] = 1.0
-        count = whole_cycles(time, start, stop, period)
-        begin = stop - count * period if number == 0 else start
-        _, means = cycle_means(time, value, begin, begin + count * period, period)
-        for k, mean in enumerate(means):
-            gain = tau / period * (np.exp(-k * period / tau) - np.exp(-(k + 1) * period / tau))
-            rows.append(level + (state - level) * gain)
-            data.append(mean)
-        state = level + (state - level) * np.exp(-(stop - begin) / tau)
-    rows, data = np.array(rows), np.array(data)
-    if len(data) < size + 2:
-        raise MeasureError(f"{len(data)} periods for {size} unknowns")
-    coef, *_ = np.linalg.lstsq(rows, data, rcond=None)
-    residual = float(np.sqrt(np.mean((rows @ coef - data) ** 2)))
-    return dict(zip(labels, coef[1:])), float(coef[0]), residual
-
-
-def best_tau(time, value, intervals, period, low=2e-6, high=200e-6):
-    """The tau at which relaxation_fit leaves the least residual."""
-    grid = np.log(np.geomspace(low, high, 60))
-    errors = [relaxation_fit(time, value, intervals, np.exp(v), period)[2] for v in grid]
-    best = int(np.argmin(errors))
-    found = minimize_scalar(lambda v: relaxation_fit(time, value, intervals, np.exp(v), period)[2],
-                            bounds=(grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]),
-                            method="bounded", options={"xatol": 1e-4})
-    return float(np.exp(found.x))
+    count = whole_cycles(time, start, stop, period)
+    if count < skip + 3:
+        raise MeasureError(f"{count} whole periods from {start * 1e6:.1f} us; {skip + 3} are needed")
+    begin = start + skip * period
+    _, means = cycle_means(time, value, begin, begin + (count - skip) * period, period)
+    basis = np.column_stack([np.ones_like(means), np.exp(-period * np.arange(len(means)) / tau)])
+    coef, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    residual = float(np.sqrt(np.mean((basis @ coef - means) ** 2)))
+    return float(coef[0]), float(coef[1]), residual
 
 
 def late_mean(time, value, start, stop, period, least=3):

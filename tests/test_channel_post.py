@@ -199,14 +199,14 @@ def test_ripple_shift_of_each_phase_and_the_worse(tmp_path, capsys, mode, spans,
 
 
 def test_ripple_reference_waits_out_the_calibration_tail(tmp_path, capsys):
-    # 5 mV of tail at the end of calibration, 4.1 uV at 290 us where the reference's
-    # four whole periods start
+    # 5 mV of tail at the end of calibration would read as 1.5 % FS; 4 uV are left at
+    # 290 us, where the reference's four whole periods start
     ripple_record(tmp_path / "wave.dat", (0.0, 0.0), BENCH_SPANS, tail=-0.005)
     got = run(tmp_path, "ripple", capsys)
-    assert got["shift_phase1_pct"] == pytest.approx(0.0, abs=0.001)
-    assert got["shift_phase2_pct"] == pytest.approx(0.0, abs=0.001)
-    assert got["reference_tail_uv"] == pytest.approx(-4.07, abs=0.3)
-    assert got["fit_rms_uv"] < 3.0
+    assert got["shift_phase1_pct"] == pytest.approx(0.0, abs=0.002)
+    assert got["shift_phase2_pct"] == pytest.approx(0.0, abs=0.002)
+    assert got["spread_quiet_uv"] < 5.0
+    assert got["fit_rms_phase1_uv"] < 3.0
 
 
 @pytest.mark.parametrize("mode, spans", [("ripple", EARLY_SPANS), ("ripple-settled", BENCH_SPANS)])

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-from measure import (PERIOD, MeasureError, best_tau, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
-                     nonlinearity_pct, read_wrdata, relaxation_fit, settled_value, windows)
+from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
+                     level_behind_tail, nonlinearity_pct, read_wrdata, settled_value, windows)
 
 
 def square(time, mean, amplitude):
@@ -134,31 +134,30 @@ def relaxing(levels, tau=19.4e-6, start=-0.4e-3, step=10e-9):
     return np.concatenate([p[0] for p in pieces]), np.concatenate([p[1] for p in pieces])
 
 
-def test_relaxation_fit_recovers_levels_behind_a_tail():
-    time, value = relaxing([(1e-3, 50e-6), (1.2e-3, 60e-6), (0.9e-3, 60e-6)])
-    intervals = [("quiet", 0, 50e-6), ("one", 50e-6, 110e-6), ("two", 110e-6, 170e-6 - 10e-9)]
-    levels, start, residual = relaxation_fit(time, value, intervals, 19.4e-6, 10e-6)
-    assert levels["quiet"] == pytest.approx(1e-3, abs=1e-7)
-    assert levels["one"] == pytest.approx(1.2e-3, abs=1e-7)
-    assert levels["two"] == pytest.approx(0.9e-3, abs=1e-7)
-    assert residual < 1e-8
-    assert best_tau(time, value, intervals, 10e-6) == pytest.approx(19.4e-6, rel=1e-3)
+def test_level_behind_tail_skips_the_first_period():
+    # a fast 5 us step in the first period, then the 19.4 us tail
+    time, value = relaxing([(1.2e-3, 60e-6)], start=1e-3)
+    value = value - 0.1e-3 * np.exp(-time / 2e-6)
+    level, tail, residual = level_behind_tail(time, value, 0, 60e-6 - 10e-9, 19.4e-6, 10e-6)
+    assert level == pytest.approx(1.2e-3, abs=2e-7)
+    # the tail's mean over the second period
+    assert tail == pytest.approx(-0.2e-3 * 19.4 / 10 * (np.exp(-10 / 19.4) - np.exp(-20 / 19.4)), abs=1e-6)
+    assert residual < 1e-7
 
 
-def test_relaxation_fit_with_twice_the_tau_misreads_the_levels():
-    time, value = relaxing([(1e-3, 50e-6), (1.2e-3, 60e-6), (0.9e-3, 60e-6)])
-    intervals = [("quiet", 0, 50e-6), ("one", 50e-6, 110e-6), ("two", 110e-6, 170e-6 - 10e-9)]
-    levels, _, residual = relaxation_fit(time, value, intervals, 38.8e-6, 10e-6)
-    assert abs(levels["one"] - levels["quiet"] - 0.2e-3) > 2e-6
+def test_level_behind_tail_with_twice_the_tau_misreads_the_level():
+    time, value = relaxing([(1.2e-3, 60e-6)], start=1e-3)
+    level, _, residual = level_behind_tail(time, value, 0, 60e-6 - 10e-9, 38.8e-6, 10e-6)
+    assert abs(level - 1.2e-3) > 10e-6
     assert residual > 1e-7
 
 
-def test_relaxation_fit_needs_a_time_constant_and_enough_periods():
-    time, value = relaxing([(1e-3, 50e-6)])
+def test_level_behind_tail_needs_a_time_constant_and_four_periods():
+    time, value = relaxing([(1e-3, 60e-6)])
     with pytest.raises(MeasureError):
-        relaxation_fit(time, value, [("quiet", 0, 49e-6)], 0.0, 10e-6)
+        level_behind_tail(time, value, 0, 59e-6, 0.0, 10e-6)
     with pytest.raises(MeasureError):
-        relaxation_fit(time, value, [("quiet", 0, 29e-6)], 19.4e-6, 10e-6)
+        level_behind_tail(time, value, 0, 39e-6, 19.4e-6, 10e-6)
 
 
 def test_late_mean_counts_back_from_the_end_and_needs_three_periods():
