@@ -6,8 +6,7 @@
 * end of its range; the sensor steps are placed for the latest release,
 * at slow_cold. The decks take a 50 ns step ceiling, because the
 * excitation, clock and logic edges set the time steps. The ripple deck
-* keeps 10 ns, because its 1 ns ripple edges made its shift depend on
-* the ceiling.
+* sets its own ceiling.
 .include $ROOT/spice/samsync.spice
 .include $ROOT/benches/sensor.spice
 .model sam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sam_ctrl.vvp"]

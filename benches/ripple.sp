@@ -6,12 +6,14 @@
 * ------------------------------------------------------------------
 * Run settings
 * ------------------------------------------------------------------
-* ceiling is the step ceiling, and reltol_run and trtol_run go to the
-* options of this deck only. dense = 1 adds breakpoints 1, 3, 7 and 15 ns
-* after every ripple edge, so the steps are short in the response that
-* follows each edge and long elsewhere. The convergence record sets
-* these with --at.
-.param ceiling    = 10n
+* The shift settles only at a 2 ns step ceiling or finer, because the
+* output answers each ripple edge with a bump of about 6 mV that lasts
+* some 100 ns, and the shift is its small asymmetry. Breakpoints after
+* each edge (dense = 1) and a tenfold tighter reltol did not settle it
+* at 10 ns (records, ripple convergence). The convergence record sets
+* these parameters with --at; reltol_run and trtol_run go to this deck's
+* options only.
+.param ceiling    = 2n
 .param dense      = 0
 .param reltol_run = 1e-3
 .param trtol_run  = 1
