@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, nonlinearity_pct,
-                     read_wrdata, settled_value, windows)
+from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
+                     level_behind_tail, nonlinearity_pct, read_wrdata, settled_value, windows)
 
 NAMES = ["diff", "cal_done", "rst_n", "segments", "state", "power", "code", "strobe"]
 TRIAL_LENGTH = 16e-6
@@ -19,6 +19,7 @@ SHORTEST_STEP = 10e-6
 SHORT_WINDOW = 35e-6
 SETTLED_TAUS = 7
 RIPPLE_CYCLES = 5
+COMMON_PERIOD = 10e-6
 
 
 def rising_edges(time, value, level):
@@ -137,17 +138,93 @@ def figures(mode, points, time, wave, level, release, done):
         result["power_mw"] = power_mw(time, wave, zero["start_us"], zero["stop_us"])
         end = zero["stop_us"] * 1e-6 - 0.1e-6
         result["out_ripple_mvpp"] = 1e3 * cycle_peak_to_peak(time, wave["diff"], end - RIPPLE_CYCLES * PERIOD, end)
-    elif mode == "ripple":
-        quiet_zero = only(points, 0.0)["out_v"]
-        shifts = [100.0 * (only(points, 0.0, state)["out_v"] - quiet_zero) / full_scale for state in (1, 2)]
-        result["shift_phase1_pct"], result["shift_phase2_pct"] = shifts
-        result["shift_pct"] = max(shifts, key=abs)
+    return result
+
+
+def crossing(time, value, level, low, high):
+    """First time in [low, high] at which value passes level, interpolated."""
+    keep = np.flatnonzero((time >= low) & (time <= high))
+    side = value[keep] > level
+    flips = np.flatnonzero(side[1:] != side[:-1])
+    if not len(flips):
+        raise MeasureError(f"no crossing of {level:g} between {low * 1e6:.3f} and {high * 1e6:.3f} us")
+    i = keep[flips[0]]
+    return float(np.interp(level, *((value[i:i + 2], time[i:i + 2]) if value[i + 1] > value[i]
+                                     else (value[i:i + 2][::-1], time[i:i + 2][::-1]))))
+
+
+def ripple_spans(time, wave, segment_count, done, shortest=1e-6):
+    """(x, ripple state, start, stop) of each interval, each ending where the next starts.
+
+    Intervals shorter than 'shortest' (a gate or sensor edge) join the one before, and a
+    change of ripple state is placed where the state passes the middle of its two values,
+    so both edges of a window fall at the same point of their gate ramps.
+    """
+    key = wave["segments"] + (segment_count + 1) * np.rint(wave["state"])
+    found = [w for w in windows(time, key, done) if w[2] - w[1] >= shortest]
+    spans = []
+    for number, (combined, start, stop) in enumerate(found):
+        k, state = combined % (segment_count + 1), combined // (segment_count + 1)
+        spans.append([round(2.0 * k / segment_count - 1.0, 6), int(state), start, stop])
+    for before, after in zip(spans[:-1], spans[1:]):
+        if before[1] != after[1]:
+            middle = 0.5 * (before[1] + after[1])
+            after[2] = crossing(time, wave["state"], middle, before[3] - shortest, after[2] + shortest)
+        before[3] = after[2]
+    return [tuple(span) for span in spans]
+
+
+def ripple_figures(mode, time, wave, segment_count, done):
+    """Shift of x = 0 under each ripple phase, in % FS.
+
+    The record must run: x = 0 quiet from calibration, x = 0 with each ripple phase, and
+    later x = 1 quiet. Levels are read over whole common periods of ripple and clock. The
+    reference is the plain mean of the periods that start 7 tau or more after calibration.
+    In mode ripple each phase is the asymptote of a tail with Rint Cint from the x = 1
+    step, fitted from its second period on; in mode ripple-settled it is the plain mean of
+    the periods that start 7 tau or more after its window opens.
+    """
+    spans = ripple_spans(time, wave, segment_count, done)
+    if len(spans) < 3 or [s[:2] for s in spans[:3]] not in ([(0.0, 0), (0.0, 1), (0.0, 2)],
+                                                             [(0.0, 0), (0.0, 2), (0.0, 1)]):
+        raise MeasureError("expected x = 0 quiet, then x = 0 under both ripple phases")
+    steps = [s for s in spans[3:] if s[:2] == (1.0, 0)]
+    if len(steps) != 1:
+        raise MeasureError(f"expected one quiet window at x = 1; found {len(steps)}")
+    _, _, start, stop = steps[0]
+    top, tau = settled_value(time, wave["diff"], start + SETTLE_SKIP, stop)
+    if not np.isfinite(tau):
+        raise MeasureError("the full-scale step shows no settling to take Rint Cint from")
+
+    late = SETTLED_TAUS * tau
+    quiet, spread = late_mean(time, wave["diff"], done + late, spans[0][3], COMMON_PERIOD)
+    result = {"rint_cint_us": tau * 1e6, "spread_quiet_uv": spread * 1e6}
+    ripple = [None, None]
+    for _, state, begin, end in spans[1:3]:
+        name = f"phase{state}"
+        if mode == "ripple":
+            ripple[state - 1], tail, residual = level_behind_tail(time, wave["diff"], begin, end, tau,
+                                                                  COMMON_PERIOD)
+            result[f"tail_{name}_uv"] = tail * 1e6
+            result[f"fit_rms_{name}_uv"] = residual * 1e6
+        else:
+            ripple[state - 1], spread = late_mean(time, wave["diff"], begin + late, end, COMMON_PERIOD)
+            result[f"spread_{name}_uv"] = spread * 1e6
+
+    full_scale = top - quiet
+    if not full_scale > 0:
+        raise MeasureError(f"full scale {full_scale:.4g} V is not positive")
+    shifts = [100.0 * (level - quiet) / full_scale for level in ripple]
+    result["full_scale_mv"] = 1e3 * full_scale
+    result["shift_phase1_pct"], result["shift_phase2_pct"] = shifts
+    result["shift_pct"] = max(shifts, key=abs)
+    result["time_points"] = len(time)
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["transfer", "linearity", "channel", "ripple", "windows"])
+    parser.add_argument("mode", choices=["transfer", "linearity", "channel", "ripple", "ripple-settled", "windows"])
     parser.add_argument("--segments", type=int, required=True)
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -165,6 +242,8 @@ def main(argv=None):
     result = {"cal_time_us": 1e6 * (done - release), "code": code}
     if args.mode == "windows":
         points, found = window_check(time, wave, args.segments, done)
+    elif args.mode.startswith("ripple"):
+        points, found = [], ripple_figures(args.mode, time, wave, args.segments, done)
     else:
         points = settled_points(time, wave, args.segments, done)
         found = figures(args.mode, points, time, wave, args.vdd / 2, release, done)

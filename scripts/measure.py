@@ -97,6 +97,40 @@ def settled_value(time, value, start, stop, period=PERIOD, taus=None):
     return misfit(found.x)[1], float(np.exp(found.x))
 
 
+def level_behind_tail(time, value, start, stop, tau, period, skip=1):
+    """Asymptote of a first-order tail with a known tau, from whole-period means.
+
+    The means are taken over the whole periods from start, and the first 'skip' of them
+    are left out, so that faster settling at the start of the window is not read as the
+    tail. a + b*exp(-t/tau) is fitted to the rest; returns a, the tail's mean over the
+    first period kept, and the rms residual.
+    """
+    if not tau > 0 or not np.isfinite(tau):
+        raise MeasureError(f"no time constant to fit with (tau {tau:.3g} s)")
+    count = whole_cycles(time, start, stop, period)
+    if count < skip + 3:
+        raise MeasureError(f"{count} whole periods from {start * 1e6:.1f} us; {skip + 3} are needed")
+    begin = start + skip * period
+    _, means = cycle_means(time, value, begin, begin + (count - skip) * period, period)
+    basis = np.column_stack([np.ones_like(means), np.exp(-period * np.arange(len(means)) / tau)])
+    coef, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    residual = float(np.sqrt(np.mean((basis @ coef - means) ** 2)))
+    return float(coef[0]), float(coef[1]), residual
+
+
+def late_mean(time, value, start, stop, period, least=3):
+    """Plain mean of the whole periods that fit between start and stop, counted back from stop.
+
+    Returns the mean and the spread (largest less smallest) of the period means.
+    """
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < least:
+        raise MeasureError(f"{count} whole periods between {start * 1e6:.1f} and {stop * 1e6:.1f} us; "
+                           f"{least} are needed")
+    _, means = cycle_means(time, value, stop - count * period, stop, period)
+    return float(means.mean()), float(np.ptp(means))
+
+
 # ------------------------------------------------------------------
 # Transfer figures
 # ------------------------------------------------------------------

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, nonlinearity_pct,
-                     read_wrdata, settled_value, windows)
+from measure import (PERIOD, MeasureError, cycle_means, cycle_peak_to_peak, full_scale_v, late_mean,
+                     level_behind_tail, nonlinearity_pct, read_wrdata, settled_value, windows)
 
 
 def square(time, mean, amplitude):
@@ -118,3 +118,53 @@ def test_read_wrdata_rejects_garbled_and_missing_files(tmp_path):
         read_wrdata(good, ["a", "b", "c"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "none.dat", ["a", "b"])
+
+
+# ------------------------------------------------------------------
+# Levels of a first-order record
+# ------------------------------------------------------------------
+def relaxing(levels, tau=19.4e-6, start=-0.4e-3, step=10e-9):
+    """(time, value) for levels: (level, duration) from the state 'start' at t = 0."""
+    pieces, state, origin = [], start, 0.0
+    for level, duration in levels:
+        t = np.arange(0, duration, step)
+        pieces.append((origin + t, level + (state - level) * np.exp(-t / tau)))
+        state = level + (state - level) * np.exp(-duration / tau)
+        origin += duration
+    return np.concatenate([p[0] for p in pieces]), np.concatenate([p[1] for p in pieces])
+
+
+def test_level_behind_tail_skips_the_first_period():
+    # a fast 5 us step in the first period, then the 19.4 us tail
+    time, value = relaxing([(1.2e-3, 60e-6)], start=1e-3)
+    value = value - 0.1e-3 * np.exp(-time / 2e-6)
+    level, tail, residual = level_behind_tail(time, value, 0, 60e-6 - 10e-9, 19.4e-6, 10e-6)
+    assert level == pytest.approx(1.2e-3, abs=2e-7)
+    # the tail's mean over the second period
+    assert tail == pytest.approx(-0.2e-3 * 19.4 / 10 * (np.exp(-10 / 19.4) - np.exp(-20 / 19.4)), abs=1e-6)
+    assert residual < 1e-7
+
+
+def test_level_behind_tail_with_twice_the_tau_misreads_the_level():
+    time, value = relaxing([(1.2e-3, 60e-6)], start=1e-3)
+    level, _, residual = level_behind_tail(time, value, 0, 60e-6 - 10e-9, 38.8e-6, 10e-6)
+    assert abs(level - 1.2e-3) > 10e-6
+    assert residual > 1e-7
+
+
+def test_level_behind_tail_needs_a_time_constant_and_four_periods():
+    time, value = relaxing([(1e-3, 60e-6)])
+    with pytest.raises(MeasureError):
+        level_behind_tail(time, value, 0, 59e-6, 0.0, 10e-6)
+    with pytest.raises(MeasureError):
+        level_behind_tail(time, value, 0, 39e-6, 19.4e-6, 10e-6)
+
+
+def test_late_mean_counts_back_from_the_end_and_needs_three_periods():
+    time = np.arange(0, 100e-6, 10e-9)
+    value = np.where(time < 60e-6, 1.0, 2.0) + 0.1 * np.sin(2 * np.pi * 100e3 * time)
+    mean, spread = late_mean(time, value, 65e-6, 99.9e-6, 10e-6)
+    assert mean == pytest.approx(2.0, abs=1e-6)
+    assert spread < 1e-6
+    with pytest.raises(MeasureError):
+        late_mean(time, value, 75e-6, 99.9e-6, 10e-6)
