@@ -244,16 +244,16 @@ and the integrator's gain between x = -1 and +1 from the linearity bench of the 
      - Integrator
    * - input pair, load, mirror (W/L, um)
      - 24/5, 32/2, 52/1.2
-     - 64/7.5, 48/3.5, 78/2.1
+     - 90/10.5, 120/8.75, 195/5.25
    * - Cc, Rc
      - 1.2 pF, 8 kohm
-     - 15 pF, 2 kohm
+     - 45 pF, 7 kohm
    * - supply current of the cell (uA)
      - 240 (144 to 396)
-     - 110 (70 to 179)
+     - 109 (66 to 184)
    * - least open-loop gain over the output range (dB)
      - 71.5 (60.4 to 76.5)
-     - 80.4 (70.9 to 83.4)
+     - 81.5 (74.2 to 82.5)
    * - open-loop gain between x = -1 and +1, in the channel (dB)
      - --
      - 78.2 (74.6 to 75.3)
@@ -271,10 +271,13 @@ and the integrator's gain between x = -1 and +1 from the linearity bench of the 
      - --
    * - slew rate (V/us)
      - 48.0 (34.2 to 58.6), ca_out edges at x = 1
-     - 2.1 (1.26 to 2.65), follower, 0.2 V step, slower edge
+     - 1.18 (0.61 to 1.89), follower, 0.2 V step, slower edge
    * - input offset, sigma (mV)
      - 1.73 (1.71 to 1.83)
-     - 0.78 (0.78 to 0.82)
+     - 0.36 (0.36 to 0.38)
+   * - input offset, nominal devices (mV)
+     - -0.08 (-0.54 to 0.37)
+     - 0.37 (0.03 to 0.75)
 
 The charge amplifier's least gain over its range falls to 60.4 dB at fast_hot, at the high end,
 because the pull-up's drain-source voltage is smallest there. The integrator's slew rate applies

@@ -95,33 +95,48 @@ the nominal offset, as the half unit intends.
 The comparator bench drives sam_comp from the real integrator in its lossy state, with sam_bias
 and sam_vcm, and finds the trip point of each sample by bisection on OUT - VCM, two strobes a run.
 The neighbours take no mismatch draw, so each sample holds the comparator's own offset, the pair
-and the latch together. 200 fixed-seed samples at slow_cold (out folder comp200) gave:
+and the latch together. `make comparator-mismatch` ran 200 fixed-seed samples at slow_cold on
+commit 14c0906, whose comparator is the one of this tree (480/8 pair, 40 pF on each input) and
+whose integrator is the one before the resize of design notes, section 1.46. The old cell was run
+on the same seeds from a scratch configuration on commit 5f1036e. The table gives both.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - 240/4 pair, 10 pF
+     - 480/8 pair, 40 pF
    * - trip point sigma
-     - 0.163 mV
+     - 0.1415 mV
+     - 0.0726 mV
+   * - trip point mean
+     - +0.0129 mV
+     - +0.0051 mV
    * - trip point range
-     - -0.521 to +0.417 mV
+     - -0.369 to +0.507 mV
+     - -0.181 to +0.252 mV
    * - decision time for 0.1 mV
      - 45.9 to 47.3 ns
-   * - kickback on vcm
-     - 2.08 to 2.19 mV, 161 to 168 uV left at the release of the integrator reset
+     - 88.5 to 90.6 ns
+   * - kick on vcm, left at the release of the integrator reset
+     - 2.08 mV, 163 uV
+     - 3.10 to 3.24 mV, 244 to 258 uV
 
-The plan's sigma of 0.2 mV is met. One sigma is about 0.04 % FS at OUT, a small share of the
-residual offset (design notes, section 2).
+The plan's sigma of 0.10 mV is met, and the record's configuration now judges that figure. The
+first record of this bench gave 0.163 mV for the old cell, on mismatch draws made before the
+op-amp schematic was redrawn (design notes, section 1.45). One sigma of the new cell is about
+0.027 % FS at OUT at slow_cold with the estimated gate lag of design notes, section 1.47.
 
 4 Long windows against the fitted levels
 ========================================
 
-The channel figures rest on levels fitted to 65 us windows, about 3.4 Rint Cint at slow_cold,
-where the integrator's time constant is longest. The long_windows bench holds the seven values of
-the linearity bench for 165 us each, 8.5 Rint Cint, and its post compares the level that the
-linearity bench would fit to the first 65 us of each window with the plain mean of the same
-window after 7 tau. One run at slow_cold (out folder build/records/long_windows) gave:
+The linearity bench fits a first-order tail to the first 35 us of each window after a step of x,
+about 1.8 Rint Cint at slow_cold, where the integrator's time constant is longest. The
+long_windows bench holds the seven values of the linearity bench for 165 us each, 8.5 Rint Cint,
+and its post compares the level that the linearity bench would fit to the first 35 us of each
+window with the plain mean of the same window after 7 tau. `make long-windows` ran once at
+slow_cold on commit bc019cb, with the integrator and comparator of this tree (out folder
+build/records/long_windows). The table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -129,21 +144,19 @@ window after 7 tau. One run at slow_cold (out folder build/records/long_windows)
    * - Figure
      - Value
    * - largest difference, fitted less settled
-     - -0.0506 % FS, at x = -1
+     - -0.0398 % FS, at x = -1
    * - nonlinearity from the fitted levels
-     - 0.087 % FS
+     - 0.101 % FS
    * - nonlinearity from the 7 tau means
-     - 0.122 % FS
+     - 0.125 % FS
    * - Rint Cint fitted
-     - 19.33 us
+     - 19.44 us
    * - calibrated code
      - 32
 
-The criterion was agreement within 0.05 % FS, and the run misses it by 0.0006 % FS at x = -1.
-The fitted levels read the nonlinearity 0.035 % FS low at slow_cold, which is small against the
-specification's 1.0 % FS, so the windows were not lengthened, and the miss stands in
-signoff/pending. An earlier run of the same bench, before the excitation, op-amp, comparator and
-layout changes, gave 0.0175 % FS.
+The criterion is agreement within 0.05 % FS, and the run meets it. The fitted levels read the
+nonlinearity 0.024 % FS low at slow_cold, small against the specification's 1.0 % FS. The first
+record of this bench, with 65 us fits on the cells before the op-amp resize, gave -0.0506 % FS.
 
 5 Residual offset over 30 seeds
 ===============================
