@@ -721,6 +721,34 @@ The trip point on nominal devices is the same at 5 ns and 0.5 ns step ceilings w
 The cell gains about 36,000 um2 of MIM and gate area, which an offset-cancelled preamplifier
 would save at the price of a control signal from the logic and matched switch injection.
 
+1.48 Supply ripple shift read before it had settled
+---------------------------------------------------
+The ripple row read -0.179 % FS at slow_cold, but that figure was not a settled shift. The output
+answers each 1 ns ripple edge with a bump of about 6.5 mV that peaks 25 ns after the edge and
+decays in about 100 ns, and the shift is a small asymmetry of these bumps, so it depends on how
+the time steps resolve them. With a 10 ns ceiling the new deck reads -0.089 % FS, and with 2 ns
+-0.061 % FS (cells of the fourth landing). Breakpoints for 15 ns after each edge and a tenfold
+tighter reltol at 10 ns did not close the gap. The old post added its own error. It fitted a tail
+to 2 us cycle means in each window, while the ripple and the clock repeat only every 10 us, and
+its x = 0 reference was still settling from calibration (-0.48 mV at 211 us against -0.23 mV
+settled).
+
+The bench now takes the ripple from pulse sources with a breakpoint at every edge, runs at a
+2 ns step ceiling with trtol = 1, and reads levels over whole 10 us periods from a reference held
+for 7 Rint Cint after calibration. On the cells of this tree the shift at slow_cold is -0.0648 %
+FS at 2 ns and -0.0651 % FS at 1 ns, and plain means over long windows agree (doc/records.rst,
+section 8). The deck runs to 480.5 us, against 361.5 us before, and takes about 1.4 times the CPU
+time.
+
+Runs with one block on a quiet supply name the paths at slow_cold. The integrator's supply gives
+-0.039 % FS in both phases, so it does not depend on where the edges fall against the clock. The
+excitation block, which also makes the demodulator and trim phases, gives -0.036 and +0.026 % FS,
+depending on the phase. sam_vcm gives 0.005 % FS or less, and the rest about 0.015 % FS. The
+integrator path rises with the integrator's noise gain 1 + Rint/Rin. The planned lower full scale
+raises that gain 1.31 times in volts at OUT while the full scale falls to 0.78 of today's, which
+would take the path to about -0.066 % FS and the row to about -0.092 % FS, inside the 0.2 % FS
+limit without a cut at the source. The other paths keep their ratio to the signal to first order.
+
 2 Residual offset after calibration
 ===================================
 

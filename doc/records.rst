@@ -7,9 +7,10 @@ samsync design records
 
 Some runs are too long for CI or need a bench of their own. Each is a target of the Makefile,
 runs with `signoff sim` from records/records.toml (the sign-off configuration with more corners
-and benches) or records/comparator.toml, and was run once on 2026-12-23 from the tree that holds
-this file. sam_ca was simulated from its extracted layout (capacitance only) wherever it sits in
-the bench, and every other cell from its schematic with the estimated wire loads.
+and benches) or records/comparator.toml, and was run once from the tree named in its section, on
+2026-12-23 and, for sections 3, 4, 5 and 8, on 2026-12-24. sam_ca was simulated from its
+extracted layout (capacitance only) wherever it sits in the bench, and every other cell from its
+schematic with the estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ the bench, and every other cell from its schematic with the estimated wire loads
    * - `make comparator-mismatch`
      - comparator alone with its real neighbours, slow_cold
      - 200 fixed-seed samples
-     - sigma 0.163 mV (section 3)
+     - sigma 0.0726 mV (section 3)
    * - `make comparator-ringing`
      - comparator with mismatch drawn in its neighbours as well, slow_cold
      - 40 fixed-seed samples (run comparator_ringing40, the target's command with -j 2)
@@ -33,11 +34,23 @@ the bench, and every other cell from its schematic with the estimated wire loads
    * - `make long-windows`
      - long_windows, slow_cold
      - 1
-     - fitted levels within 0.051 % FS of 7 tau means, 0.001 % FS over the criterion (section 4)
+     - 35 us fits within 0.040 % FS of 7 tau means (section 4)
    * - `make residual-seeds`
      - channel, slow_cold
      - 30 fixed-seed samples
-     - sigma 0.136 % FS, -0.243 to +0.321 % FS (section 5)
+     - sigma 0.114 % FS, -0.323 to +0.173 % FS (section 5)
+   * - `make residual-shares`
+     - channel with the integrator cell's or its op-amp's mismatch switched off, slow_cold
+     - 2 x 10 fixed-seed samples
+     - share of the integrator cell and of its op-amp in the residual (section 5)
+   * - `make ripple-convergence`
+     - ripple at 2 ns, 1 ns and 10 ns settings, and long windows, slow_cold
+     - 9
+     - shift settled at 2 ns within 0.0006 % FS of 1 ns (section 8)
+   * - `make ripple-paths`
+     - ripple with sam_exc, sam_vcm or sam_integ on a quiet supply, slow_cold
+     - 3
+     - share of each supply path (section 8)
    * - `make crossings`
      - the shortest bench of each block at six crossings
      - 42
@@ -360,3 +373,132 @@ figures below.
 
 Against the 10 ns ceiling the code is unchanged at every corner, the offset within 0.00002 % FS
 and the full scale unchanged, and a run takes 18 to 31 % less CPU time.
+
+8 Ripple convergence
+====================
+
+The ripple bench adds two pulse sources in series with the supply ramp, so every 1 ns ripple edge
+is a breakpoint. Each phase runs for 198 ripple periods (60 us) from 330 us, more than 7 Rint Cint
+after calibration at slow_cold. The post reads every level over whole 10 us periods, the common
+period of the 3.3 MHz ripple and the 500 kHz clock. The x = 0 reference is the plain mean of the
+periods that start 7 tau or more after calibration. Each phase is the asymptote of a tail with the
+Rint Cint of the x = 1 step, fitted from its second period on. The long-window deck
+(records/ripple_long.sp) holds the reference and each phase for 170 us and takes plain means of
+the periods after 7 tau.
+
+Each run is `signoff sim records/records.toml BENCH --corner slow_cold` on nominal devices, with
+sam_ca from its extracted layout and every other cell from its schematic, and `make
+ripple-convergence` reruns them. The step settings were compared on commit 5f11d98, with the
+integrator op-amp and comparator of the fourth landing. The 2 ns and 1 ns ceilings and the long
+windows were rerun on commit f8c83e5, with the cells of this tree. CPU-s is user and system time
+read with GNU time on a machine shared with other simulations, where equal runs differ by up to a
+quarter, and points are the data rows of the transient. The table gives the shift of each phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Cells
+     - Phase 1 (% FS)
+     - Phase 2 (% FS)
+     - Points
+     - CPU-s
+   * - former bench: tanh source, 10 ns, 2 us fits
+     - fourth landing
+     - -0.179
+     - -0.011
+     - 109,833
+     - 760
+   * - 10 ns
+     - fourth landing
+     - -0.0888
+     - -0.0214
+     - 145,904
+     - 783
+   * - 10 ns, breakpoints 1, 3, 7 and 15 ns after each edge
+     - fourth landing
+     - -0.0951
+     - -0.0278
+     - 154,770
+     - 852
+   * - 10 ns, reltol 1e-4
+     - fourth landing
+     - -0.0705
+     - -0.0030
+     - 276,500
+     - 1,465
+   * - 2 ns
+     - fourth landing
+     - -0.0610
+     - +0.0070
+     - 318,909
+     - 1,455
+   * - 2 ns, long windows, plain means after 7 tau
+     - fourth landing
+     - -0.0609
+     - +0.0069
+     - 502,090
+     - 2,167
+   * - 2 ns
+     - this tree
+     - -0.0648
+     - +0.0029
+     - 319,212
+     - 1,068
+   * - 1 ns
+     - this tree
+     - -0.0651
+     - +0.0023
+     - 550,240
+     - 1,590
+   * - 2 ns, long windows, plain means after 7 tau
+     - this tree
+     - -0.0648
+     - +0.0029
+     - 503,168
+     - 1,705
+
+On the cells of this tree the 2 ns and 1 ns ceilings agree within 0.0006 % FS in both phases, and
+the long-window run with plain means agrees with the 2 ns run within 0.0001 % FS. No 10 ns setting
+came within 0.01 % FS of the 2 ns figure. Every run but the former bench's uses trtol = 1, which
+the bench sets. The bench takes 2 ns. Its 1,068 CPU-s at slow_cold are 1.4 times the 760 CPU-s of
+the former bench on the cells of the fourth landing, both read on a shared machine.
+
+`make ripple-paths` moves the supply pin of one block of the top to a ramp without ripple and
+reruns the bench at 2 ns, on commit f8c83e5. The table gives each run and the share of the block,
+which is the full shift less the run's shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block on a quiet supply
+     - Phase 1 (% FS)
+     - Phase 2 (% FS)
+     - Share, phase 1
+     - Share, phase 2
+   * - none
+     - -0.0648
+     - +0.0029
+     - n/a
+     - n/a
+   * - sam_exc (sensor arms, cal drives, demodulator and trim phases)
+     - -0.0288
+     - -0.0229
+     - -0.0360
+     - +0.0258
+   * - sam_vcm (VCM and VCM_CA)
+     - -0.0603
+     - +0.0071
+     - -0.0046
+     - -0.0042
+   * - sam_integ
+     - -0.0259
+     - +0.0416
+     - -0.0390
+     - -0.0387
+
+The three shares add to -0.0796 and +0.0171 % FS, so the other blocks and the interaction of the
+paths give +0.015 and -0.014 % FS. On the cells of the fourth landing the integrator's share was
+-0.0335 % FS in both phases; the resized op-amp's lower loop gain at 3.3 MHz raised it to
+-0.039 % FS.
+

@@ -88,12 +88,14 @@ def test_transfer_bow(tmp_path, capsys):
     assert [p["x"] for p in points["points"]] == [-1, -0.5, 0, 0.5, 1]
 
 
-def test_missing_and_garbled_records_fail(tmp_path):
+@pytest.mark.parametrize("mode", ["channel", "ripple"])
+@pytest.mark.parametrize("text", ["0 1 0 2 0 3\n", "0 1 0 2 0 3\n0 1 0 2 nan 3\n"])
+def test_missing_and_garbled_records_fail(tmp_path, mode, text):
     with pytest.raises(MeasureError):
-        channel_post.main(["channel", "--segments", "4", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"])
-    (tmp_path / "wave.dat").write_text("0 1 0 2 0 3\n")
+        channel_post.main([mode, "--segments", "4", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"])
+    (tmp_path / "wave.dat").write_text(text)
     with pytest.raises(MeasureError):
-        channel_post.main(["channel", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", "1.8"])
+        channel_post.main([mode, "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", "1.8"])
 
 
 @pytest.mark.parametrize("trials", [TRIALS[:1], [(30e-6, 16, 0.004), (48e-6, 24, -0.01)]])
@@ -221,11 +223,3 @@ def test_ripple_record_without_a_phase_or_the_full_scale_fails(tmp_path, spans):
     ripple_record(tmp_path / "wave.dat", (0.0, 0.0), spans)
     with pytest.raises(MeasureError):
         channel_post.main(["ripple", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", str(VDD)])
-
-
-def test_missing_and_garbled_ripple_records_fail(tmp_path):
-    with pytest.raises(MeasureError):
-        channel_post.main(["ripple", "--segments", "4", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"])
-    (tmp_path / "wave.dat").write_text("0 1 0 2 0 3\n0 1 0 2 nan 3\n")
-    with pytest.raises(MeasureError):
-        channel_post.main(["ripple", "--segments", "4", "--data", str(tmp_path / "wave.dat"), "--vdd", "1.8"])
