@@ -753,41 +753,87 @@ limit without a cut at the source. The other paths keep their ratio to the signa
 ===================================
 
 The search nulls the integrated residue of each trial against the comparator's trip point, with
-both Rint open, while the channel operates with the lossy integrator. Four shares remain after
-the trim.
+both Rint open, while the channel operates with the lossy integrator. In operation OUT - VCM is
+d Rint / Rin + Vos (1 + Rint / Rin), where d is the charge amplifier's DC offset at the
+demodulator output and Vos the integrator op-amp's offset. In calibration d and Vos integrate
+over the trial T, and the null sets d T / (Rin Cint) + Vos (1 + T / (Rin Cint)) to zero, so the
+residual at the null is Vos (1 - Rint Cint / T). A comparator offset Vcmp moves the null by
+Vcmp Rint Cint / T at OUT, and the code lies within half a code of the null.
+
+The budget below is at slow_cold, the worst corner: full scale 329.4 mV at OUT, one code
+0.275 % FS, Rint Cint / T = 1.217. The terms fixed in volts at OUT are converted with that full
+scale. The bound is half a code plus the root-sum-square of the 3 sigma random terms.
 
 .. list-table::
    :header-rows: 1
 
-   * - Share
+   * - Term
      - Origin
-     - Sigma at slow_cold
-   * - quantisation
-     - the final code lies within half a code of the null; one code is 0.275 % FS at slow_cold
-     - 0.079 % FS (uniform)
-   * - integrator null term
-     - Vos (1 - Rint Cint / T) at OUT, with Rint Cint / T = 1.21 at slow_cold
-     - 0.111 % FS before the op-amp resize (sigma of Vos 1.74 mV), 0.057 % FS after (0.89 mV)
-   * - comparator offset
-     - the trip point moves the null by Vcmp Rint Cint / T at OUT
-     - 0.060 % FS (sigma 0.163 mV, 200 samples)
-   * - calibration against operation
-     - nominal difference left on nominal devices, including the other three shares' systematic
-       parts
-     - -0.130 % FS on nominal devices, systematic
+     - Figure
+     - % FS
+   * - quantisation, half a code (a bound)
+     - one code is 0.275 % FS at slow_cold
+     - 8 fF unit
+     - 0.1375
+   * - comparator offset, 3 sigma
+     - Vcmp Rint Cint / T, with the gates trailing OUT by a factor 1.15 (section 1.47)
+     - sigma 0.0726 mV (make comparator-mismatch, 200 samples, commit 14c0906)
+     - 0.0925
+   * - integrator null term, 3 sigma
+     - Vos (1 - Rint Cint / T)
+     - sigma 0.416 mV (opamp_offset, 300 samples, commit c58a9c4)
+     - 0.0822
+   * - calibration pair mismatch, 3 sigma
+     - the plan's figure (architecture, section 4), fixed in charge
+     - 0.94 fF sigma
+     - 0.07
+   * - injection and drive differences between modes
+     - the plan's figure (architecture, section 4)
+     - n/a
+     - 0.03
+   * - bound: half a code plus the root-sum-square
+     - 
+     - 
+     - 0.283 (limit 0.4, target 0.30)
 
-A share is converted to % FS with the 329 mV full scale of OUT at slow_cold. The derivation of the
-integrator term follows from the two states. In calibration the charge amplifier's DC offset d at
-the demodulator output and the op-amp offset Vos integrate over the trial T, and the null sets
-d T / (Rin Cint) + Vos (1 + T / (Rin Cint)) to zero. In operation OUT - VCM is d Rint / Rin +
-Vos (1 + Rint / Rin), which at the null is Vos (1 - Rint Cint / T).
+At 0.78 of today's full scale, with Rint Cint kept, the two terms fixed in volts rise to 0.1186
+and 0.1054 % FS, the terms fixed in charge stay, and the bound is 0.314 % FS against the 0.33 that
+the smaller full scale allows.
 
-The 30-seed run at slow_cold before the op-amp resize (doc/records.rst, section 5) confirms the
-decomposition. Its residual has a sigma of 0.154 % FS, against 0.149 % FS from the three random
-shares above. The residual falls with the offset before trim at a slope of -0.083, and the
-integrator term alone predicts -0.21 / 2.46 = -0.085, because an op-amp offset reaches the
-calibration 2.46 times and operation -0.21 times. The integrator term was the largest share,
-and the op-amp resize of section 1.28 halved it. The 30-seed run after the resize gives a
-sigma of 0.136 % FS against 0.154 % FS before, and 0.114 % FS predicted. The quantisation share
-is now the largest; the stretch row (+-0.2 % FS) would need a finer trim step or a trim of the
-integrator term, and is listed as missed (3 of 30 seeds outside, worst 0.321 % FS).
+The 30-seed record on these cells (doc/records.rst, section 5) gives a mean of -0.0275 % FS, a
+sigma of 0.114 % FS and a worst seed of -0.323 % FS, so 3 sigma is 0.343 % FS beside the 0.283 %
+FS bound, and every seed lies within the specification's +-0.4 % FS. The budget's terms predict a
+1 sigma spread of 0.093 % FS (quantisation uniform over a code, 0.079 % FS, with the random terms
+at 1 sigma), so 0.066 % FS of the record's spread is not in them. `make residual-shares` finds
+where it is. With the mismatch of the integrator's op-amp switched off and every other device
+drawn as before, ten seeds give a sigma of 0.0153 % FS, every seed keeps code 32, and the offset
+before trim spreads by 0.037 % FS against 0.308 % FS with it; with the whole integrator cell
+exact the figures are 0.0147 and 0.038 % FS. The comparator, the calibration pair, the
+switches and the other cells therefore move the residual by about 0.015 % FS, and the op-amp
+carries the rest: it spreads the offset before trim over 1.1 codes, which brings the
+quantisation in full and adds its null term.
+
+The worst seed, sample 9, is a search decision rather than a share of the budget. Its last
+trial, at code 31, left OUT 0.324 mV below VCM at the strobe, and the comparator cleared the bit,
+so the code ended at 30 with -0.323 % FS, where code 31 would have left about -0.05 % FS. Sample
+8 kept its bit at 0.308 mV below. In each trial OUT starts about 0.4 mV above VCM after the
+reset and falls with the residue, in 2 us cycles whose second half falls by 0.1 to 0.16 mV, and
+the strobe comes at the end of such a half. The comparator's gates trail OUT through the 2.1 us
+input networks, so they sat nearer VCM than OUT did: a first-order lag of 1.6 to 2.1 us applied
+to the saved OUT puts them 0.17 to 0.20 mV below VCM in sample 9 and 0.19 to 0.21 mV in sample 8.
+Sample 9's comparator offset must have exceeded that, 2.4 sigma or more of the comparator
+record. The same sample at reltol 1e-4, tenfold tighter than the bench's, takes
+the same decision at the same residue (0.3231 mV), so it is not an artefact of the step control.
+The budget takes the gates' lag as a factor 1.15 on the comparator term; this sample suggests
+that the gates see a smaller share of the last residue than that, and no bench yet prints what the
+gates see in a trial (signoff/pending, comparator_gate_lag).
+
+Earlier records support the same decomposition. Before the first resize of the integrator's
+op-amp (section 1.28), the 30-seed sigma was 0.154 % FS against 0.149 % FS from the random terms,
+and the residual fell with the offset before trim at a slope of -0.083, where the null term alone
+predicts -0.085, because an op-amp offset reaches the calibration 2.46 times and operation -0.21
+times. After that resize the record gave 0.136 % FS against 0.114 % FS predicted, with the
+comparator at 0.163 mV and the integrator op-amp at 0.89 mV. With the resize of sections 1.46 and
+1.47 the bound fell from 0.40 to 0.283 % FS and the record's 3 sigma from 0.41 to 0.343 % FS.
+The stretch row (+-0.2 % FS) stays missed: it needs a finer trim step or a trim of the null term,
+and the search decision of sample 9.

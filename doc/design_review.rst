@@ -371,3 +371,101 @@ with its fix and the test or run that covers it, or the later work that will car
      - medium
      - vss added to sam_calcap before it is drawn.
      - Carried by the drawing of sam_calcap (signoff/pending, sam_calcap_layout).
+
+4 Review of the fourth landing and of plan change 7.6
+=====================================================
+
+A clean clone of the fourth landing ran CI, and the ripple deck was rerun at several step
+ceilings and with other readings of its levels (R17 to R20). A reading of the plan's change to a
+cascoded second stage in a smaller swing added Q1 to Q5. The table gives each finding with its fix
+and the test or run that covers it, or the later work that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R17
+     - The ripple row's figure moved with the step ceiling (-0.179, -0.157 and -0.052 % FS at
+       slow_cold at 10, 5 and 2 ns), and the post fitted tails to 2 us means while the ripple and
+       the clock repeat every 10 us, against a reference still settling from calibration.
+     - high
+     - Ripple from pulse sources with a breakpoint at every edge; a 2 ns step ceiling with
+       trtol = 1; levels over whole 10 us periods, with a reference held 7 Rint Cint after
+       calibration (design notes, section 1.48).
+     - doc/records.rst, section 8 (commit f8c83e5, slow_cold, nominal): -0.0648 % FS at 2 ns,
+       -0.0651 % FS at 1 ns, -0.0648 % FS from plain means over long windows; no 10 ns setting
+       came within 0.01 % FS.
+   * - R18
+     - The record of the cascode trial and row P3 said the charge amplifier's swing could not be
+       reduced because the signal sets it; the signal sets the charge, and Cf sets the swing.
+     - medium
+     - Corrected where the record stands: design notes, section 1.40, and row P3.
+     - Read in both places; the swing is reduced with the cascoded stage (Q1).
+   * - R19
+     - The residual offset had no statistical margin: 0.40 % FS at slow_cold from the budget with
+       the measured integrator offset (sigma 0.89 mV) and 0.41 % FS at 3 sigma from the 30-seed
+       record.
+     - high
+     - Integrator op-amp pair, loads and mirrors resized for sigma 0.416 mV, with Cc 45 pF and
+       Rc 7 kOhm for its margins (design notes, section 1.46); comparator pair widened behind
+       40 kOhm and 40 pF input networks for sigma 0.073 mV (section 1.47); budget redone
+       (section 2).
+     - opamp_offset, 300 samples at slow_cold: 0.416 mV. make comparator-mismatch, 200 samples at
+       slow_cold: 0.0726 mV. Budget at slow_cold 0.283 % FS (bound 0.30). make residual-seeds,
+       30 samples at slow_cold: sigma 0.114 % FS, 3 sigma 0.343 % FS, worst -0.323 % FS, all
+       within +-0.4 % FS; the record's spread exceeds the budget's 0.093 % FS, and make
+       residual-shares puts nearly all of it on the integrator op-amp (doc/records.rst,
+       section 5). The worst seed is one search decision that ended a code low, with the
+       comparator's gates trailing OUT (design notes, section 2; signoff/pending,
+       comparator_gate_lag). The stretch row stays missed (residual_offset_stretch_missed).
+   * - R20
+     - The 30-seed residual record and the long-window record predated the redrawn op-amp's new
+       mismatch draws and the 35 us windows.
+     - low
+     - Both rerun on the resized cells.
+     - make residual-seeds (above); make long-windows at slow_cold, commit bc019cb: 35 us fits
+       within 0.040 % FS of 7 tau means (criterion 0.05); long_window_fit closed.
+   * - Q1
+     - Raising Cf relieves the charge amplifier only; with OUT's full scale kept, a cascoded pair
+       at the integrator's output is left 0.275 V per side at 1.62 V, low R and C, 125 C.
+     - high
+     - Full scale to at most 0.78 of today's with Cf 20 pF.
+     - Carried by the cascoded second stage (signoff/pending, opamp_cascoded_second_stage).
+   * - Q2
+     - Terms fixed in volts at OUT rise as 1/FS, taking the residual budget at slow_cold to
+       0.47 % FS at 0.78 of the full scale.
+     - high
+     - Offset margin first (R19).
+     - Budget at 0.78 of today's full scale, with Rint Cint kept: 0.314 % FS at slow_cold against
+       0.33 (design notes, section 2). The record at the smaller full scale is carried by the
+       cascoded second stage.
+   * - Q3
+     - The integrator's noise gain rises from 2.25 to about 2.95 with the smaller full scale, and
+       supply paths entering at its input rise with it.
+     - high
+     - Ripple bench converged first (R17) and its paths named by runs.
+     - make ripple-paths, commit f8c83e5, slow_cold: integrator supply -0.039 % FS in both
+       phases, sam_exc -0.036 and +0.026, sam_vcm 0.005 or less, the rest about 0.015
+       (doc/records.rst, section 8). Scaled to the smaller full scale, the integrator path would
+       be about -0.066 % FS and the row about -0.092 % FS against 0.2 (design notes, section
+       1.48), so no cut at the source was made; the run at that full scale is carried by the
+       cascoded second stage.
+   * - Q4
+     - Extraction cost the first drawing 8 to 11 degrees at the cold crossing, and the best
+       cascode attempt had 63.7 degrees on the schematic.
+     - medium
+     - Schematic trial at 65 degrees or more at the cold crossing, extracted core at 60 degrees or
+       more at slow_cold.
+     - Carried by the cascoded second stage (signoff/pending, opamp_cascoded_second_stage).
+   * - Q5
+     - At Rin of 0.82 MOhm the demodulator row's 2 kOhm no longer secures the 0.2 % basis, and
+       fixed cascode gates would cap the cascoded stage's slew current.
+     - low
+     - Demodulator limit at 0.2 % of Rin; cascode gates from replicas with the class-AB drive
+       kept.
+     - Carried by the cascoded second stage (signoff/pending, opamp_cascoded_second_stage).

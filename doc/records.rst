@@ -174,35 +174,88 @@ record of this bench, with 65 us fits on the cells before the op-amp resize, gav
 5 Residual offset over 30 seeds
 ===============================
 
-The channel bench ran at slow_cold with 30 fixed-seed mismatch samples, once before the
-integrator's op-amp was resized (out folder build/records/residual_seeds_before) and once after
-(build/records/residual_seeds). In the first run the post of six runs failed on a missing scipy
-module and was rerun on their saved waveforms with the same command.
+The channel bench ran at slow_cold with 30 fixed-seed mismatch samples three times: before the
+first resize of the integrator's op-amp (out folder build/records/residual_seeds_before), after it
+(commit 1655d17's cells, on the mismatch draws before the op-amp's redraw), and on the cells of
+this tree (commit bc019cb, with the integrator op-amp and the comparator resized for offset, out
+folder build/records/residual_seeds). In the first run the post of six runs failed on a missing
+scipy module and was rerun on their saved waveforms with the same command.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Before the resize
-     - After the resize
+     - Before the first resize
+     - After the first resize
+     - This tree
+   * - residual offset, mean
+     - n/a
+     - n/a
+     - -0.0275 % FS
    * - residual offset, sigma
      - 0.154 % FS
      - 0.136 % FS
+     - 0.114 % FS
+   * - residual offset, 3 sigma (bound of the design notes, section 2)
+     - 0.46 % FS
+     - 0.41 % FS
+     - 0.343 % FS (0.283 % FS)
    * - residual offset, range
      - -0.344 to +0.392 % FS
      - -0.243 to +0.321 % FS
+     - -0.323 (sample 9) to +0.173 % FS
    * - seeds outside +-0.2 % FS (stretch)
      - 7 of 30
      - 3 of 30
-   * - offset before trim, range
-     - -3.49 to +2.25 % FS
-     - -1.55 to +1.55 % FS
-   * - nominal devices, residual
+     - 2 of 30
+   * - offset before trim, sigma and range
+     - n/a, -3.49 to +2.25 % FS
+     - n/a, -1.55 to +1.55 % FS
+     - 0.308 % FS, -0.367 to +0.782 % FS
+   * - codes
+     - n/a
+     - n/a
+     - 29 to 34
+   * - nominal devices, residual and code
      - -0.130 % FS
      - -0.076 % FS
+     - -0.028 % FS, code 32
 
-Every sample is within the specification's +-0.4 % FS. The decomposition into shares is in the
-design notes, section 2.
+Every sample is within the specification's +-0.4 % FS. On this tree the residual falls with the
+offset before trim at a slope of -0.198.
+
+`make residual-shares` reruns ten of the same seeds (1 to 10) with the mismatch of the integrator
+cell, or of its op-amp alone, switched off, every other device drawn as before (cells of commit
+7d09c5a, targets as committed in d771764, out folders build/records/residual_shares_integ and
+build/records/residual_shares_opamp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch switched off
+     - Residual, sigma
+     - Offset before trim, sigma
+     - Codes
+   * - integrator cell
+     - 0.0147 % FS (mean -0.0265 % FS)
+     - 0.038 % FS
+     - 32 in every seed
+   * - integrator op-amp
+     - 0.0153 % FS
+     - 0.037 % FS
+     - 32 in every seed
+
+With the integrator's op-amp exact, no seed leaves code 32, and the rest of the channel moves the
+residual by a sigma of 0.015 % FS. Switching off the rest of the integrator cell as well changes
+that by less than ten seeds resolve (0.0147 against 0.0153 % FS). The decomposition into the
+budget's terms is in the design notes, section 2.
+
+Sample 9 ends one code low. Its last trial, at code 31, left OUT 0.324 mV below VCM at the strobe,
+and the comparator cleared the bit; sample 8 kept its bit at 0.308 mV below. At code 31 sample
+9's residual would have been about -0.05 % FS, one code step (0.275 % FS) above. Copies of the
+decks of samples 9 and 8 at reltol 1e-4, tenfold tighter than the bench's, with the transient cut
+at 160 us (commit d771764, build/design/tol), took the same decisions at 0.3231 and 0.3070 mV. The
+design notes, section 2, give the likely cause: the comparator's gates trail a falling OUT.
 
 6 Model sweeps
 ==============

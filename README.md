@@ -221,6 +221,9 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 | `make residual-seeds` | the channel bench at slow_cold with 30 fixed-seed mismatch samples | doc/records.rst |
 | `make comparator-mismatch` | the comparator with its real neighbours, 200 fixed-seed samples | doc/records.rst |
 | `make comparator-ringing` | the comparator bench with mismatch in its neighbours too, 40 samples at slow_cold | doc/records.rst |
+| `make residual-shares` | the channel bench at slow_cold with the integrator cell's or its op-amp's mismatch switched off, 10 seeds each | doc/records.rst |
+| `make ripple-convergence` | the ripple bench at slow_cold at 2 ns and 1 ns step ceilings and 10 ns settings, and the long-window deck | doc/records.rst |
+| `make ripple-paths` | the ripple bench at slow_cold with sam_exc, sam_vcm or sam_integ on a supply without ripple | doc/records.rst |
 
 ## 5 Simulation cost
 
