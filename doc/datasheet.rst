@@ -186,7 +186,7 @@ through reset and for the 20 us wait after release.
 5 Electrical characteristics
 ============================
 
-The figures are from the CI run of commit 1655d17 on a clean clone (one `signoff run` of each
+The figures are from the CI run of commit 1ff2554 on a clean clone (one `signoff run` of each
 configuration, 2026-12-24), and the table is written from that run's values by
 scripts/datasheet_table.py. The verdict on each row is signoff's own: that run ended SIGNOFF PASS
 for both configurations, with every row met, the stretch rows included. The table lists every row
@@ -209,7 +209,7 @@ channel run from the residues of the first two trials.
 5.1 Channel figures by corner
 -----------------------------
 
-The table gives the nominal channel run at each corner of the CI run of commit 1655d17, with
+The table gives the nominal channel run at each corner of the CI run of commit 1ff2554, with
 sam_ca from its extracted layout. The sensitivity is the full scale over the 4 pF of C1 - C2, and
 the bandwidth is that of the lossy integrator, 1 / (2 pi Rint Cint), with Rint Cint fitted to the
 output's settling after the x = 1 step. The supply current and power are taken at x = 0 after
@@ -228,12 +228,14 @@ occupies 76,943 um2 (section 10).
 The table gives each op-amp instance at tt, with the least and greatest figure over slow_cold and
 fast_hot in parentheses. The charge amplifier's op-amp is simulated from the extracted sam_ca and
 the integrator's from its schematic. Current and gain are from the op-amp bench (`signoff sim
-signoff/samsync.toml opamp --corner tt,slow_cold,fast_hot` on commit dc8447d), which holds each
-cell on a supply of its own with the real bias and moves its output over the instance's range:
-VCM_CA +- 0.42 V and 0.34 to 1.25 V at 1.62 V, both scaled with the supply. The crossover and
-phase margin are from the stability bench of the same commit, the charge amplifier's slew rate
-and the integrator's gain between x = -1 and +1 from the linearity bench of the CI run of commit
-1655d17, and the offset from 30 fixed-seed samples of the opamp_offset bench at each corner.
+signoff/samsync.toml opamp --corner tt,slow_cold,fast_hot`, on commit dc8447d for the charge
+amplifier and on commit c58a9c4 for the resized integrator), which holds each cell on a supply of
+its own with the real bias and moves its output over the instance's range: VCM_CA +- 0.42 V and
+0.34 to 1.25 V at 1.62 V, both scaled with the supply. The crossover, phase margin and loop gain
+are from the stability bench, and the charge amplifier's slew rate and the integrator's gain
+between x = -1 and +1 from the linearity bench, both of the CI run of commit 1ff2554. The offset is
+from 30 fixed-seed samples of the opamp_offset bench at each corner, on the cells of commit
+c58a9c4, which this tree keeps.
 
 .. list-table::
    :header-rows: 1
@@ -256,21 +258,21 @@ and the integrator's gain between x = -1 and +1 from the linearity bench of the 
      - 81.5 (74.2 to 82.5)
    * - open-loop gain between x = -1 and +1, in the channel (dB)
      - --
-     - 78.2 (74.6 to 75.3)
+     - 55.9 (51.8 to 58.9)
    * - crossover in reset, following its reference (MHz)
      - 14.5 (13.6 to 14.2)
-     - 3.50 (2.64 to 4.27)
+     - 2.32 (1.62 to 2.88)
    * - crossover in operation (MHz)
      - 14.7 (13.6 to 14.5)
-     - 3.22 (2.59 to 3.81)
+     - 1.82 (1.50 to 2.15)
    * - phase margin, worst state (degrees)
      - 69.3 (65.1 to 70.5)
-     - 72.9 (67.6 to 79.7)
+     - 67.7 (61.5 to 81.3)
    * - loop gain at 500 kHz in operation
      - 24.6 (22.0 to 25.7)
      - --
    * - slew rate (V/us)
-     - 48.0 (34.2 to 58.6), ca_out edges at x = 1
+     - 47.4 (34.2 to 58.6), ca_out edges at x = 1
      - 1.18 (0.61 to 1.89), follower, 0.2 V step, slower edge
    * - input offset, sigma (mV)
      - 1.73 (1.71 to 1.83)
@@ -282,6 +284,13 @@ and the integrator's gain between x = -1 and +1 from the linearity bench of the 
 The charge amplifier's least gain over its range falls to 60.4 dB at fast_hot, at the high end,
 because the pull-up's drain-source voltage is smallest there. The integrator's slew rate applies
 only to large steps of its reference. In operation its output moves at the rate set by Rint Cint.
+The integrator's gain in the channel is the change of OUT between x = -1 and +1 over the change of
+the mean differential input over the same 20 us windows. That mean holds what the 500 kHz drive
+leaves at the inputs as well as the DC error. It fell from 78.2 dB (CI run of commit 1655d17)
+when the op-amp was resized for offset, with its crossover in operation from 3.22 to 1.82 MHz; no
+run has yet split the two parts. The op-amp bench's DC gain over the output range did not fall,
+and the seven-point nonlinearity is 0.104 % FS at slow_cold (limit 1.0 % FS), against 0.081 %
+FS before.
 
 6 Typical performance
 =====================
@@ -450,6 +459,6 @@ devices and 18 ports, and the cell measures 315.6 um x 243.8 um (CI run, section
 Every figure not met yet stands in signoff/pending with its best figure, and CI prints that list.
 At this release it holds no row of the specification. It holds one part of the specification not
 built, the cascoded second stage of the op-amp (section 2.1), and the project's own items: the CI
-cost over its goal, the long-window fit check missed by 0.0006 % FS, the residual-offset stretch
-row, the chopped excitation mode and the drawing of the cells still simulated from their
-schematics.
+cost over its budget, the residual-offset stretch row, the comparator's input lag, which no bench
+prints yet, the leaf schematics still drawn with labels, the chopped excitation mode and the
+drawing of the cells still simulated from their schematics.

@@ -673,6 +673,11 @@ operation falls from 2.6 to 3.8 MHz to 1.5 to 2.2 MHz, and the loop gain at 3.3 
 The op-amp bench gives at least 74.2 dB over the output range (fast_hot) and a follower slew rate
 of 0.61 V/us at slow_cold. The tail keeps 61 mV at 0.69 V input common mode, the output stage's
 quiescent current stays at 35 uA, and the calibrated channel keeps code 32 at slow_cold.
+In the CI run of commit 1ff2554 the linearity bench's gain of the integrator between x = -1 and
++1, read from the mean differential input over 20 us windows, is 55.9 dB at tt and 51.8 dB at
+slow_cold, against 78.2 and 74.6 dB before the resize, and the seven-point nonlinearity at
+slow_cold rose from 0.081 to 0.104 % FS. That mean holds what the 500 kHz drive leaves at the
+inputs with the lower crossover as well as the DC error; no run has yet split them.
 
 1.47 Comparator offset halved by pair area
 ------------------------------------------

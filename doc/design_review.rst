@@ -399,7 +399,8 @@ and the test or run that covers it, or the later work that will carry it.
        calibration (design notes, section 1.48).
      - doc/records.rst, section 8 (commit f8c83e5, slow_cold, nominal): -0.0648 % FS at 2 ns,
        -0.0651 % FS at 1 ns, -0.0648 % FS from plain means over long windows; no 10 ns setting
-       came within 0.01 % FS.
+       came within 0.01 % FS. CI run of commit 1ff2554: -0.065, -0.030 and -0.023 % FS at
+       slow_cold, tt and fast_hot (limit +-0.2 % FS); ripple_step_dependence closed.
    * - R18
      - The record of the cascode trial and row P3 said the charge amplifier's swing could not be
        reduced because the signal sets it; the signal sets the charge, and Cf sets the swing.

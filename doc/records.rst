@@ -515,7 +515,10 @@ On the cells of this tree the 2 ns and 1 ns ceilings agree within 0.0006 % FS in
 the long-window run with plain means agrees with the 2 ns run within 0.0001 % FS. No 10 ns setting
 came within 0.01 % FS of the 2 ns figure. Every run but the former bench's uses trtol = 1, which
 the bench sets. The bench takes 2 ns. Its 1,068 CPU-s at slow_cold are 1.4 times the 760 CPU-s of
-the former bench on the cells of the fourth landing, both read on a shared machine.
+the former bench on the cells of the fourth landing, both read on a shared machine. A short
+ceiling only while the ripple runs was not tried: ngspice 45 takes the ceiling once for a whole
+transient, and a source of dense breakpoints, the other way to hold the step short, cuts the step
+to a tenth of the spacing after each breakpoint.
 
 `make ripple-paths` moves the supply pin of one block of the top to a ramp without ripple and
 reruns the bench at 2 ns, on commit f8c83e5. The table gives each run and the share of the block,

@@ -32,54 +32,58 @@ The datasheet, doc/datasheet.rst, gives every row with its least, typical and gr
 the corners, the source of each figure, the main curves, the timing and the channel model's
 parameters. The table below is the summary.
 
-Every figure below is from the CI run of commit 1655d17 on a clean clone (section 5), that is one
-`signoff run` of each configuration; the commits after it changed documents and a plot label only. The charge
+Every figure below is from the CI run of commit 1ff2554 on a clean clone (section 5), that is one
+`signoff run` of each configuration; the commits after it changed documents only. The charge
 amplifier sam_ca is simulated from its extracted layout (capacitance only), and every other cell
 from its schematic with estimated wire loads; the source column says which. The worst corner is
 given; corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
-125 C). Mismatch rows take five fixed seeds at each corner. Since the op-amp's schematic was
-redrawn, its devices are netlisted in another order, which changed every mismatch draw (design
-notes, section 1.45), so the residual offsets differ from those of the first release.
+125 C). Mismatch rows take five fixed seeds at each corner. The integrator op-amp and the
+comparator were resized for offset in this release (design notes, sections 1.46 and 1.47), which
+changed the residual offsets of every seed, and the ripple bench now reads a settled shift at a
+2 ns step ceiling (design notes, section 1.48).
 
 | row | limit | figure, worst corner | bench | source | status |
 |---|---|---|---|---|---|
-| function_typical, five-point nonlinearity | ≤ 1.0 % FS | 0.030 % FS, tt | transfer | extracted sam_ca | met |
-| function, offset on nominal devices | ±0.4 % FS | 0.117 % FS, tt (−0.081 to 0.117) | channel | extracted sam_ca | met |
-| nonlinearity, seven points | ≤ 1.0 % FS | 0.081 % FS, slow_cold (0.018 to 0.081) | linearity | extracted sam_ca | met |
-| residual_offset, 5 seeds a corner | ±0.4 % FS | 0.189 % FS, slow_cold sample 2 (−0.124 to 0.189) | channel | extracted sam_ca | met |
-| offset before trim, measured (printed) | none | −0.67 to +0.86 % FS | channel | extracted sam_ca | stretch |
-| supply_ripple_shift | ±0.2 % FS | −0.179 % FS, slow_cold | ripple | extracted sam_ca | met |
+| function_typical, five-point nonlinearity | ≤ 1.0 % FS | 0.034 % FS, tt | transfer | extracted sam_ca | met |
+| function, offset on nominal devices | ±0.4 % FS | −0.072 % FS, fast_hot (−0.072 to −0.014) | channel | extracted sam_ca | met |
+| nonlinearity, seven points | ≤ 1.0 % FS | 0.104 % FS, slow_cold (0.020 to 0.104) | linearity | extracted sam_ca | met |
+| residual_offset, 5 seeds a corner | ±0.4 % FS | −0.112 % FS, tt sample 1 (−0.112 to 0.101) | channel | extracted sam_ca | met |
+| offset before trim, measured (printed) | none | −0.35 to +0.55 % FS | channel | extracted sam_ca | stretch |
+| supply_ripple_shift | ±0.2 % FS | −0.065 % FS, slow_cold (−0.065 to −0.023) | ripple | extracted sam_ca | met |
 | ca_psrr at 500 kHz, in the channel | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
 | ca_psrr at 500 kHz, sam_ca alone (samsync_ca) | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
 | ca_phase_margin | ≥ 55° | 65.1°, slow_cold | stability | extracted sam_ca | met |
-| integrator_phase_margin | ≥ 55° | 67.6°, fast_hot | stability | schematic | met |
+| integrator_phase_margin | ≥ 55° | 61.5°, fast_hot | stability | schematic | met |
 | calibration_time | ≤ 150 µs | 129.6 µs, fast_hot | channel | extracted sam_ca | met |
-| supply_power | ≤ 1.0 mW | 0.799 mW, tt | channel | extracted sam_ca | met |
-| bias_startup | ≤ 16 µs | 0.32 µs, slow_cold | startup | extracted sam_ca | met |
-| resolution (estimate from .noise) | ≤ 10 fF rms | 0.18 fF rms, slow_cold | noise | extracted sam_ca | stretch, met |
-| residual_offset_stretch | ±0.2 % FS | 0.189 % FS, slow_cold sample 2 | channel | extracted sam_ca | stretch, met |
+| supply_power | ≤ 1.0 mW | 0.798 mW, tt | channel | extracted sam_ca | met |
+| bias_startup | ≤ 16 µs | 0.31 µs, slow_cold | startup | extracted sam_ca | met |
+| resolution (estimate from .noise) | ≤ 10 fF rms | 0.14 fF rms, slow_cold | noise | extracted sam_ca | stretch, met |
+| residual_offset_stretch | ±0.2 % FS | −0.112 % FS, tt sample 1 | channel | extracted sam_ca | stretch, met |
 | logic_reset | 0 outputs | 0 | logic (Icarus) | RTL | met |
-| model_agreement, model at x = 0.5 against transistors | ≤ 0.5 % FS | 0.395 % FS, slow_cold (0.071 to 0.395) | model | model and extracted sam_ca | met |
-| model_nonlinearity, 41 points on the model | ≤ 1.0 % FS | 0.105 % FS, slow_cold (0.043 to 0.105) | model_sweep | model | met |
+| model_agreement, model at x = 0.5 against transistors | ≤ 0.5 % FS | 0.143 % FS, slow_cold (0.064 to 0.143) | model | model and extracted sam_ca | met |
+| model_nonlinearity, 41 points on the model | ≤ 1.0 % FS | 0.102 % FS, slow_cold (0.040 to 0.102) | model_sweep | model | met |
 | logic_bench, Verilator around the model | 0 failures | 0 of 1794 checks | logic (Verilator) | RTL and model | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 45.56 ns (ss), 0.097 ns (ff) | flow | routed layout | met |
 | demod_ron (own row) | ≤ 2000 Ω | 1295 Ω, slow_cold | demod | schematic | met |
 | arm_skew (own row) | ≤ 0.5 ns | 0.081 ns, fast_hot | exc | schematic | met |
 | cal_pair_skew (own row) | ≤ 0.5 ns | 0.080 ns, fast_hot | exc | schematic | met |
-| comparator_trip (own row) | ±0.1 mV | 0.0065 mV, fast_hot | comparator | schematic | met |
-| integrator_null (own row, tt) | ±0.05 mV | −0.0026 mV, tt | integ_null | schematic | met |
+| comparator_trip (own row) | ±0.1 mV | 0.0039 mV, fast_hot | comparator | schematic | met |
+| integrator_null (own row, tt) | ±0.05 mV | 0.0152 mV, tt | integ_null | schematic | met |
 | opamp_ringing (own row), 5 seeds a corner | 0 states | 0 in all 15 samples | opamp_ringing | extracted sam_ca | met |
+
+The residual_offset_stretch row is met on these 15 CI samples, but the 30-seed record at slow_cold
+puts 2 of 30 seeds outside ±0.2 % FS (section 2.3), so it stays in signoff/pending.
 
 The offset before trim is measured in each run from the residues of the first two trials,
 converted with the integrator's time constant and the full scale fitted in the same run.
 
-The main job, `make transfer`, calibrates to code 32 at tt and gives the five outputs
+The main job, `make transfer`, calibrates to code 31 at tt and gives the five outputs
 below (OUT − VCM, from the transfer bench of the CI run). doc/transfer.png plots them against the
 least-squares line and the ideal line of the nominal chain.
 
 | x | −1 | −0.5 | 0 | 0.5 | 1 |
 |---|---|---|---|---|---|
-| OUT − VCM (mV) | −409.71 | −204.77 | 0.48 | 205.73 | 410.73 |
+| OUT − VCM (mV) | −410.17 | −205.29 | −0.08 | 205.16 | 410.15 |
 
 ![transfer at tt](doc/transfer.png)
 
@@ -110,9 +114,12 @@ first drawing; the design notes (section 1.26) give the three attempts that brou
 The runs too long for CI (section 4) were each run once. doc/crossings.rst gives the shortest
 bench of every block at six crossings of process, supply, temperature and passives, where every
 row of the block benches holds. doc/records.rst gives the trim-step sweep, the comparator under
-200 mismatch samples (sigma 0.163 mV), the long-window check of the fitted levels, the residual
-offset over 30 seeds at slow_cold, and the model's 41-point sweep and offset sweep at the three
-corners. The model runs these sweeps in every CI run, because the model takes milliseconds.
+200 mismatch samples (sigma 0.0726 mV at slow_cold), the long-window check of the fitted levels
+(35 us fits within 0.040 % FS of 7 tau means), the residual offset over 30 seeds at slow_cold
+(sigma 0.114 % FS, worst -0.323 % FS, 3 sigma 0.343 % FS beside the budget's 0.283 % FS) with
+the integrator op-amp's share, the ripple shift at two step ceilings and over long windows
+(-0.0648 and -0.0651 % FS at 2 and 1 ns, slow_cold) with the share of each supply path, and the
+model's 41-point sweep and offset sweep at the three corners. The model runs these sweeps in every CI run, because the model takes milliseconds.
 It also gives the channel bench with long and short settling windows and with two step ceilings
 at the three corners, which the CI cost of section 5 rests on, and the search for an integrator
 oscillation with mismatch drawn in the comparator's neighbours (`make comparator-ringing`, 40
@@ -227,46 +234,47 @@ The runs too long for CI are Makefile targets, each run once and recorded.
 
 ## 5 Simulation cost
 
-`.ci/run` on a clean clone of commit 1655d17 with an empty HOME passed (samsync PASS, samsync_ca
-PASS) in 31.5 minutes on 8 cores and 204 CPU-minutes (12,216 s of user and system time of all its
-processes, read with GNU time), with three other simulations sharing the machine for its first ten
-minutes. The same run on a clean clone of commit 73966da, which changed documents and a plot label
-only, with the machine otherwise idle, passed the same way in 28.7 minutes and 180 CPU-minutes
-(10,829 s). The cost varies by about a tenth between runs, so it is within the plan's 200
-CPU-minutes but over its goal of 150, and ci_cpu_budget stays in signoff/pending. The first release took 228 to 274 CPU-minutes. The cuts
-since, each measured (design notes, sections 1.41 to 1.44, and doc/records.rst, section 7), are the
-model bench split into model and model_sweep, so that the model fault reruns no transistor channel;
-settling windows of 30 to 35 us after calibration in the channel, transfer, linearity and
-model-channel decks; a 50 ns step ceiling in those decks; and a shorter integrator block run in the
-model benches. The run of commit 3b57186, with the ripple deck at the 50 ns ceiling as well, took
-188 CPU-minutes, but the ripple shift depends on the ceiling (-0.179, -0.164 and -0.159 % FS at
-slow_cold with 10, 20 and 50 ns), so the ripple deck keeps 10 ns and its 60 us windows.
+`.ci/run` on a clean clone of commit 1ff2554 with an empty HOME passed (samsync SIGNOFF PASS,
+24 of 24 rows and 3 faults; samsync_ca SIGNOFF PASS) in 114.1 minutes on 8 cores and 665
+CPU-minutes (39,878 s of user and system time of all its processes, read with GNU time), with
+the machine otherwise idle but for one 72 s bench run during its fault phase. That is over the plan's 200 CPU-minutes, and ci_cpu_budget stays in
+signoff/pending. This machine ran slower than the one of the earlier records: the ripple deck at
+slow_cold took 319,212 time points in this run, the same count as its run of commit f8c83e5 with
+the same cells (doc/records.rst, section 8), but about 3,200 CPU-s against 1,068 (3,464 s from deck to output, at the 0.93 CPU-s a second read
+with ps while it ran). Scaled by that
+factor of 3.0, the run would take about 220 CPU-minutes on the earlier machine, against 202 for
+commit 5f1036e and 180 to 204 for commit 1655d17 there; that scaling is an estimate from one deck,
+not a run. The ripple deck's 2 ns step ceiling, which its settled figure needs (design notes,
+section 1.48), adds cost in this release. Against their times in the CI run of commit 1655d17,
+the exc and startup benches, whose cells did not change, take about 2 times as long here, and the
+channel, linearity and transfer decks 2.7 to 3 times; how much of that is the machine and how much
+the resized integrator op-amp and comparator was not run apart.
 
-The table gives each bench's runs in the run of commit 1655d17, with the time from each run's deck
-to its last output. Each simulation is one thread, but the model bench runs two at once and up to
-eight benches ran together on the 8 cores, so these times are upper bounds on each run's CPU time
-and add up to more than the whole run's CPU time. The fault phase took a further 320 s of wall time
+The table gives each bench's runs in this run, with the time from each run's deck to its last
+output. Each simulation is one thread, but the model bench runs two at once and up to eight
+benches ran together on the 8 cores, so these times are upper bounds on each run's CPU time and
+add up to more than the whole run's CPU time. The fault phase took a further 806 s of wall time
 and samsync_ca under a minute.
 
 | bench | runs | time, s | time a run, s |
 |---|---|---|---|
-| channel | 18 | 5154 | 286 |
-| ripple | 3 | 1964 | 655 |
-| linearity | 3 | 1545 | 515 |
-| model | 3 | 1098 | 366 |
-| model_sweep | 3 | 630 | 210 |
-| transfer | 1 | 409 | 409 |
-| opamp_ringing | 15 | 284 | 19 |
-| startup | 3 | 162 | 54 |
-| exc | 3 | 100 | 33 |
-| flow | 1 | 86 | 86 |
-| comparator | 3 | 67 | 22 |
-| integ_null | 1 | 58 | 58 |
-| stability | 3 | 33 | 11 |
-| psrr | 3 | 13 | 4 |
-| noise | 3 | 11 | 4 |
-| demod | 3 | 1 | 0 |
-| logic | 1 | 0 | 0 |
+| channel | 18 | 15226 | 846 |
+| ripple | 3 | 10290 | 3430 |
+| linearity | 3 | 4557 | 1519 |
+| model | 3 | 3448 | 1149 |
+| model_sweep | 3 | 1999 | 666 |
+| transfer | 1 | 1090 | 1090 |
+| opamp_ringing | 15 | 817 | 54 |
+| startup | 3 | 311 | 104 |
+| exc | 3 | 210 | 70 |
+| flow | 1 | 194 | 194 |
+| integ_null | 1 | 146 | 146 |
+| comparator | 3 | 127 | 42 |
+| stability | 3 | 66 | 22 |
+| psrr | 3 | 37 | 12 |
+| noise | 3 | 18 | 6 |
+| demod | 3 | 2 | 1 |
+| logic | 1 | 1 | 1 |
 
 The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
 through reset and for the 20 µs wait after release (signal settle), and the startup bench shows
