@@ -247,8 +247,11 @@ commit 5f1036e and 180 to 204 for commit 1655d17 there; that scaling is an estim
 not a run. The ripple deck's 2 ns step ceiling, which its settled figure needs (design notes,
 section 1.48), adds cost in this release. Against their times in the CI run of commit 1655d17,
 the exc and startup benches, whose cells did not change, take about 2 times as long here, and the
-channel, linearity and transfer decks 2.7 to 3 times; how much of that is the machine and how much
-the resized integrator op-amp and comparator was not run apart.
+channel, linearity and transfer decks 2.7 to 3 times. The channel deck at tt, run alone for
+commit 5f1036e and for commit 73be5a8 side by side on this machine after the CI run (`signoff sim
+signoff/samsync.toml channel --corner tt --samples 0`), took 726 and 725 CPU-s, so the resized
+integrator op-amp and comparator add no cost to it, and the rise over the earlier records is the
+machine's and the ripple deck's.
 
 The table gives each bench's runs in this run, with the time from each run's deck to its last
 output. Each simulation is one thread, but the model bench runs two at once and up to eight
