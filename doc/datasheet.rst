@@ -177,8 +177,12 @@ fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
    * - Load on out and on vcm, each
      -
      - 10
-     -
+     - 10
      - pF
+
+The integrator's op-amp drives out directly, and its phase margin is signed off with 10 pF on out
+and on vcm (stability bench). A larger load on out lowers that margin and can take it below the
+specification's 55 degrees.
 
 The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
 through reset and for the 20 us wait after release.
@@ -201,6 +205,9 @@ flow. Rows with samples hold five fixed-seed mismatch samples at each corner, an
 over those samples.
 
 .. include:: characteristics.rst
+
+The supply_ripple_shift figures are taken at x = 0, where the ripple bench holds the sensor
+through its ripple windows, and the shift grows toward full scale.
 
 The capacitance resolution is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The offset before trim is measured in each

@@ -431,6 +431,11 @@ and the test or run that covers it, or the later work that will carry it.
      - Both rerun on the resized cells.
      - make residual-seeds (above); make long-windows at slow_cold, commit bc019cb: 35 us fits
        within 0.040 % FS of 7 tau means (criterion 0.05); long_window_fit closed.
+   * - R21
+     - The datasheet gave out's load as typical only, and the ripple figure omitted x = 0.
+     - low
+     - Out and vcm limited to 10 pF, and x = 0 stated (datasheet, sections 4 and 5, README).
+     - Read in both documents.
    * - Q1
      - Raising Cf relieves the charge amplifier only; with OUT's full scale kept, a cascoded pair
        at the integrator's output is left 0.275 V per side at 1.62 V, low R and C, 125 C.

@@ -49,7 +49,7 @@ changed the residual offsets of every seed, and the ripple bench now reads a set
 | nonlinearity, seven points | ≤ 1.0 % FS | 0.104 % FS, slow_cold (0.020 to 0.104) | linearity | extracted sam_ca | met |
 | residual_offset, 5 seeds a corner | ±0.4 % FS | −0.112 % FS, tt sample 1 (−0.112 to 0.101) | channel | extracted sam_ca | met |
 | offset before trim, measured (printed) | none | −0.35 to +0.55 % FS | channel | extracted sam_ca | stretch |
-| supply_ripple_shift | ±0.2 % FS | −0.065 % FS, slow_cold (−0.065 to −0.023) | ripple | extracted sam_ca | met |
+| supply_ripple_shift | ±0.2 % FS | −0.065 % FS at x = 0, slow_cold (−0.065 to −0.023) | ripple | extracted sam_ca | met |
 | ca_psrr at 500 kHz, in the channel | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
 | ca_psrr at 500 kHz, sam_ca alone (samsync_ca) | ≥ 20 dB | 31.7 dB, slow_cold | psrr | extracted sam_ca | met |
 | ca_phase_margin | ≥ 55° | 65.1°, slow_cold | stability | extracted sam_ca | met |
