@@ -180,8 +180,8 @@ fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
      - 10
      - pF
 
-The integrator's op-amp drives out directly, and its phase margin is signed off with 10 pF on out
-and on vcm (stability bench). A larger load on out lowers that margin and can take it below the
+The integrator's op-amp drives out directly, and its phase margin is signed off at the loads above
+(stability bench). A larger load on out lowers that margin and can take it below the
 specification's 55 degrees.
 
 The channel may leave reset as soon as VDD is within its range. The logic holds VCM_CA to VCM
